@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""GLOV ladder bench: every code of each ladder, with the TC step and the VREF(27 C) step to the next code."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from glovtrim import TrimError  # noqa: E402
+from glovtrim.boxtc import tc_step_ppm  # noqa: E402
+from sweeps import simulate  # noqa: E402
+
+DEFAULT_CODE = 16
+ENDS = "-40 125 165"
+
+
+def code_runs(ladder):
+    runs = []
+    for code in range(32):
+        codes = (code, DEFAULT_CODE) if ladder == "a2" else (DEFAULT_CODE, code)
+        runs.append((f"{ladder}_{code:02d}", codes))
+    return runs
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    record = ["ladder code tc_step_ppm vref27_step_mv"]
+    figures = {}
+    for ladder in ("a2", "a3"):
+        runs = code_runs(ladder)
+        ends = simulate(work, f"{ladder}_ends", runs, vdd, sweep=ENDS, points=2)
+        room = simulate(work, f"{ladder}_room", [(f"{name}_27", codes) for name, codes in runs], vdd,
+                        sweep="27 27 1", points=1)
+        steps, jumps = [], []
+        for code in range(31):
+            low, high = runs[code][0], runs[code + 1][0]
+            temp = ends[low]["temp"]
+            steps.append(tc_step_ppm(temp, ends[low]["vref"], ends[high]["vref"]))
+            jumps.append(abs(room[f"{high}_27"]["vref"][0] - room[f"{low}_27"]["vref"][0]) * 1e3)
+            record.append(f"{ladder} {code:2d}->{code + 1:2d} {steps[-1]:.3f} {jumps[-1]:.3f}")
+        figures[f"{ladder}_max_step_ppm"] = max(steps)
+        figures[f"{ladder}_min_step_ppm"] = min(steps)
+        figures[f"{ladder}_max_vref_step_mv"] = max(jumps)
+    figures["max_step_ppm"] = max(figures["a2_max_step_ppm"], figures["a3_max_step_ppm"])
+
+    (work / "codes.txt").write_text("\n".join(record) + "\n")
+    print("\n".join(record), file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"ladder bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

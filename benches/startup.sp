@@ -1,0 +1,25 @@
+GLOV start-up after a 10 us supply ramp
+.include fixture.spi
+.include started.spi
+vsrc vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+
+.control
+set num_threads=1
+save v(vref)
+
+* Final value from the started DC solution
+op
+let vfinal = v(vref)
+if abs(vfinal - 1) gt 0.1
+  echo "started DC solution not found: VREF $&vfinal V"
+  let vfinal = 1
+end
+
+* Last time outside 1 % of it
+tran 0.1u 400u
+let outside = abs(v(vref) - op1.vfinal) gt 0.01*op1.vfinal
+let late = time*outside
+let t_settle_us = vecmax(late)*1e6
+print t_settle_us
+.endc
+.end

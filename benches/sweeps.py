@@ -1,0 +1,77 @@
+"""Whole-circuit temperature sweeps at chosen trim codes, for the command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy
+
+from glovtrim import TrimError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
+CODE_SOURCE_OHMS = "10k"
+
+
+def code_sources():
+    lines = []
+    for ladder in ("a2", "a3"):
+        for bit in range(5):
+            lines.append(f"v{ladder}_{bit} p{ladder}_{bit} 0 dc 0")
+            lines.append(f"r{ladder}_{bit} p{ladder}_{bit} {ladder}_{bit} {CODE_SOURCE_OHMS}")
+    return lines
+
+
+def set_codes(a2_code, a3_code, vdd):
+    lines = []
+    for ladder, code in (("a2", a2_code), ("a3", a3_code)):
+        for bit in range(5):
+            level = vdd if code >> bit & 1 else 0
+            lines.append(f"alter v{ladder}_{bit} dc = {level}")
+    return lines
+
+
+def deck(runs, vdd, sweep=None):
+    """One ngspice run: a temperature sweep for each (a2, a3) code pair, each written to its own file."""
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               "save v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
+    for name, (a2_code, a3_code) in runs:
+        control += set_codes(a2_code, a3_code, vdd)
+        control += [f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}",
+                    f"wrdata {name}.dat v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
+    return "\n".join([
+        "GLOV trim sweep",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'ip' / 'glov.spice'}",
+        f".include {ROOT / 'benches' / 'started.spi'}",
+        f"vsrc vdd 0 dc {vdd}",
+        "xglov vdd 0 vref a2_0 a2_1 a2_2 a2_3 a2_4 a3_0 a3_1 a3_2 a3_3 a3_4 glov",
+        "cload vref 0 10p",
+        *code_sources(),
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(work, label, runs, vdd, sweep=None, points=None):
+    path = work / f"{label}.sp"
+    path.write_text(deck(runs, vdd, sweep))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, timeout=1800)
+    (work / f"{label}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower() and "no error" not in result.stdout.lower():
+        raise TrimError(f"ngspice failed in {label}; see {label}.log")
+    sweeps = {}
+    for name, _codes in runs:
+        data = numpy.loadtxt(work / f"{name}.dat", skiprows=1, ndmin=2)
+        expected = points or (TEMP_STOP - TEMP_START) // TEMP_STEP + 1
+        if data.ndim != 2 or data.shape[0] != expected:
+            raise TrimError(f"sweep {name} has {data.shape[0] if data.ndim == 2 else 0} points, not {expected}")
+        temp, vref, v1, v2, v3 = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+        if numpy.any(numpy.abs(vref - 1.0) > 0.15) or numpy.any(v1 - v2 < 0.01):
+            raise TrimError(f"sweep {name} is not the started circuit (VREF {vref.min():.3f} to {vref.max():.3f} V)")
+        sweeps[name] = {"temp": temp, "vref": vref, "v1": v1, "v2": v2, "v3": v3}
+    return sweeps

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""GLOV trim bench: fit the codes from VREF alone, apply them and measure the trimmed part."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from glovtrim import TrimError, box_tc_ppm, fit_table, load_ladders, read_table  # noqa: E402
+from glovtrim.boxtc import tc_step_ppm, value_at  # noqa: E402
+from sweeps import simulate  # noqa: E402
+
+DEFAULT_CODES = (16, 16)
+STEP = 8
+LADDERS = ROOT / "ip" / "ladders.toml"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    lines = ["# temperature sweep written by the GLOV trim bench", ",".join(names)]
+    for row in zip(*(columns[name] for name in names)):
+        lines.append(",".join(f"{value:.9g}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ladders = load_ladders(LADDERS)
+    a2_default, a3_default = DEFAULT_CODES
+
+    # Untrimmed part and one move of each ladder
+    first = simulate(work, "fit", [("default", (a2_default, a3_default)),
+                                   ("a2_moved", (a2_default + STEP, a3_default)),
+                                   ("a3_moved", (a2_default, a3_default + STEP))], vdd)
+    temp = first["default"]["temp"]
+    table = work / "vref_table.csv"
+    write_table(table, {"temp_c": temp, "vref": first["default"]["vref"],
+                        "vref_a2": first["a2_moved"]["vref"], "vref_a3": first["a3_moved"]["vref"]})
+    trim = fit_table(read_table(table), ladders, step=STEP)
+
+    # Trimmed part and one code step of each ladder
+    a2_code, a3_code = trim.a2_code, trim.a3_code
+    second = simulate(work, "check", [("default_again", (a2_default, a3_default)),
+                                      ("trimmed", (a2_code, a3_code)),
+                                      ("a2_step", (a2_code + 1 if a2_code < 31 else a2_code - 1, a3_code)),
+                                      ("a3_step", (a2_code, a3_code + 1 if a3_code < 31 else a3_code - 1))], vdd)
+    drift = numpy.max(numpy.abs(second["default_again"]["vref"] - first["default"]["vref"]))
+    if drift > 1e-6:
+        raise TrimError(f"the second run is not the same die: VREF moved {drift * 1e6:.1f} uV at the default codes")
+
+    trimmed = second["trimmed"]["vref"]
+    write_table(work / "trimmed.csv", {"temp_c": temp, "vref_default": first["default"]["vref"],
+                                       "vref_trimmed": trimmed})
+    figures = {
+        "a2_code": a2_code,
+        "a3_code": a3_code,
+        "a2": trim.a2,
+        "a3": trim.a3,
+        "a2_margin_lsb": trim.a2_margin_lsb,
+        "a3_margin_lsb": trim.a3_margin_lsb,
+        "tc_untrimmed_ppm": box_tc_ppm(temp, first["default"]["vref"]),
+        "tc_pred_ppm": trim.tc_pred_ppm,
+        "tc_ppm": box_tc_ppm(temp, trimmed),
+        "vref27_v": value_at(temp, trimmed, 27.0),
+        "vref27_untrimmed_v": value_at(temp, first["default"]["vref"], 27.0),
+        "a2_lsb_ppm": tc_step_ppm(temp, trimmed, second["a2_step"]["vref"]),
+        "a3_lsb_ppm": tc_step_ppm(temp, trimmed, second["a3_step"]["vref"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,2 @@
+class TrimError(ValueError):
+    """A table, ladder table or fit that the trim refuses."""

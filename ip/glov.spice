@@ -1,0 +1,29 @@
+* GLOV top level
+.subckt glov VDD VSS VREF A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
+
+* Banba core
+xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS ptat_core
+xztc VSS NA NB TAPA TAPB ztc_gen
+xarray VDD VSS PG PC NA NB NE2 N3 pnp_array
+
+* Summing stage
+xamp VDD VSS NBIAS TAPA INN VREF sum_amp
+xnet VSS INN VREF X2 G2 X3 G3 sum_net
+
+* Trim ladders
+* A3 sits in the R2 path from NE2 and A2 in the R3 path from N3, switches at the diode end.
+xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2 X3 G3 trim_ladder lunit=6.87 lcomp=10.79
+xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3 X2 G2 trim_ladder lunit=27.17 lcomp=41.25
+
+* Estimated wire loads
+* Metal runs between the array, the resistor field and the amplifiers, at about 0.1 fF/um.
+cw_inn INN VSS 60f
+cw_tapa TAPA VSS 40f
+cw_tapb TAPB VSS 20f
+cw_ne2 NE2 VSS 40f
+cw_n3 N3 VSS 40f
+cw_na NA VSS 30f
+cw_nb NB VSS 30f
+cw_pg PG VSS 50f
+cw_vref VREF VSS 50f
+.ends glov

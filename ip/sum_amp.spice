@@ -1,0 +1,75 @@
+* GLOV summing amplifier A2, folded cascode and class-A output stage
+.subckt sum_amp VDD VSS NBIAS INP INN VREF
+
+* cascode bias
+* This leg is biased straight from NBIAS so that every bias comes up without a loop.
+xnb0a PB0 NBIAS NB0M VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnb0b NB0M NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xpb0 PB0 PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 2 uA
+xpcba NCAS PB0 PCBM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
+xpcbb PCBM PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
+xncb NCAS NCAS NCASR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode density
+xrcb NCASR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ fold nodes near 0.3 V
+
+* PMOS reference
+* The NMOS mirror is cascoded because its output conductance moves PBIAS with VDD,
+* and every PMOS current source follows PBIAS.
+xnba NMIR NBIAS NBM VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnbb NBM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnbc PCAS NCAS NMIR VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, keeps NMIR above 0.28 V
+xrpc PBIAS PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.2 V across the PMOS sources
+xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 2 uA
+
+* tail, 4 uA
+* The tail is cascoded because its ripple reaches INN through the pair's gate capacitance.
+xpt1 TAILD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
+xpt2 TAILD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
+xpct1 TAIL PCAS TAILD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ headroom at ss -40 C, 1.62 V
+xpct2 TAIL PCAS TAILD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ headroom at ss -40 C, 1.62 V
+
+* input pair
+* The n-well of the pair is tied to TAIL.
+xpn1 FOLDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpn2 FOLDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpn3 FOLDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpn4 FOLDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpp1 FOLDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpp2 FOLDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpp3 FOLDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+xpp4 FOLDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ offset
+
+* folded branch sources, 1 uA each
+xpfna MIRG PBIAS PFNM VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ offset
+xpfnb PFNM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ offset
+xpfpa OUT1 PBIAS PFPM VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ offset
+xpfpb PFPM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ offset
+
+* folding cascodes
+xncn MIRG NCAS FOLDN VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1 uA
+xncp OUT1 NCAS FOLDP VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1 uA
+
+* fold sinks, 3 uA each
+* Each sink is one 20 / 40 stack. A low W/L keeps its gm, and so its share of the
+* offset, below that of the pair.
+xnsna FOLDN MIRG NSNM VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
+xnsnb NSNM MIRG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
+xnspa FOLDP MIRG NSPM VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
+xnspb NSPM MIRG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
+
+* output stage, 6 uA
+xno1a VREF OUT1 NO1M VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
+xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
+xno2a VREF OUT1 NO2M VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
+xno2b NO2M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
+xpo1 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
+xpo2 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
+xpo3 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
+xpco1 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
+xpco2 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
+xpco3 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
+
+* compensation
+* Cc goes to the folding node rather than OUT1, which keeps the RHP zero out and the
+* output pole high. The bottom plate sits on VREF, the low-impedance side.
+xcc FOLDP VREF sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 19 to 33 kHz
+.ends sum_amp
