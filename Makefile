@@ -29,17 +29,17 @@ test: unit signoff pending
 
 # Trim the typical corner and print VREF over temperature
 trim: network
-	signoff sim signoff/glov.toml trim --corner $(CORNER)
-	@cat build/signoff/glov.sim.trim/spec/trim/$(CORNER)/trimmed.csv
+	signoff sim signoff/glov.toml trim --corner $(CORNER) --samples 0 --out build/trim
+	@cat build/trim/spec/trim/$(CORNER)/trimmed.csv
 
 # One bench at one corner while designing
 sim: network
-	signoff sim signoff/glov.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/glov.toml $(BENCH) --corner $(CORNER) --out build/sim
 
 # Every code of both ladders at one corner, recorded
 ladder-codes: network
-	signoff sim signoff/glov.toml codes --corner $(CORNER)
-	cp build/signoff/glov.sim.codes/spec/codes/$(CORNER)/codes.txt doc/records/ladder_codes_$(CORNER).txt
+	signoff sim signoff/glov.toml codes --corner $(CORNER) --samples 0 --out build/codes
+	cp build/codes/spec/codes/$(CORNER)/codes.txt doc/records/ladder_codes_$(CORNER).txt
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ from glovtrim.boxtc import tc_step_ppm  # noqa: E402
 from sweeps import simulate  # noqa: E402
 
 DEFAULT_CODE = 16
-ENDS = "-40 125 165"
+SPAN = "-40 125 55"
 
 
 def code_runs(ladder):
@@ -30,11 +30,14 @@ def code_runs(ladder):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    record = ["ladder code tc_step_ppm vref27_step_mv"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    record = [f"# written by benches/codes.py (make ladder-codes) at corner {corner}, schematic",
+              "# TC step over -40 to 125 C and VREF(27 C) step from each code to the next, other ladder at 16",
+              "ladder code tc_step_ppm vref27_step_mv"]
     figures = {}
     for ladder in ("a2", "a3"):
         runs = code_runs(ladder)
-        ends = simulate(work, f"{ladder}_ends", runs, vdd, sweep=ENDS, points=2)
+        ends = simulate(work, f"{ladder}_span", runs, vdd, sweep=SPAN, points=4)
         room = simulate(work, f"{ladder}_room", [(f"{name}_27", codes) for name, codes in runs], vdd,
                         sweep="27 27 1", points=1)
         steps, jumps = [], []

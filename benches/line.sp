@@ -1,7 +1,7 @@
 GLOV line regulation from 1.62 to 1.98 V
 .include fixture.spi
 .include started.spi
-vsrc vsrc 0 dc 1.62
+vsrc vsrc 0 dc {vdd}
 
 .control
 set num_threads=1

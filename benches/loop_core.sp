@@ -1,25 +1,25 @@
-GLOV core loop phase margin, probed at PG into the mirror legs
+GLOV core loop phase margin, probed between A1 and the transconductor
 .include probed.spi
 .include started.spi
 vsrc vsrc 0 dc {vdd}
 
 .control
 set num_threads=1
-save v(pg) i(vbreak_pg) v(vref)
+save v(a1o) i(vbreak_core) v(vref)
 op
 let started = abs(v(vref) - 1) lt 0.1
 
 * Voltage, then current injection
-alter vbreak_pg acmag = 1
-alter ibreak_pg acmag = 0
+alter vbreak_core acmag = 1
+alter ibreak_core acmag = 0
 ac dec 20 1m 100meg
-let ivolt = i(vbreak_pg)
-let vvolt = v(pg)
-alter vbreak_pg acmag = 0
-alter ibreak_pg acmag = 1
+let ivolt = i(vbreak_core)
+let vvolt = v(a1o)
+alter vbreak_core acmag = 0
+alter ibreak_core acmag = 1
 ac dec 20 1m 100meg
-let icur = i(vbreak_pg)
-let vcur = v(pg)
+let icur = i(vbreak_core)
+let vcur = v(a1o)
 
 * Return ratio by the two-injection method
 let loop = -1/(1 - 1/(2*(ac1.ivolt*vcur - ac1.vvolt*icur) + ac1.vvolt + icur))

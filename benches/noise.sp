@@ -13,6 +13,7 @@ let vn1k_uv = onoise_spectrum*1e6
 if abs(op1.vstarted - 1) lt 0.1
   print vn1k_uv
 else
+  setplot op1
   echo "reference not started: VREF $&vstarted V"
 end
 .endc

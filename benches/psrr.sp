@@ -14,6 +14,7 @@ let psrr10k_db = -gain10k
 if abs(op1.vstarted - 1) lt 0.1
   print psrr10k_db
 else
+  setplot op1
   echo "reference not started: VREF $&vstarted V"
 end
 .endc

@@ -37,7 +37,7 @@ def deck(runs, vdd, sweep=None):
                "save v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
     for name, (a2_code, a3_code) in runs:
         control += set_codes(a2_code, a3_code, vdd)
-        control += [f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}",
+        control += [f"dc temp {sweep or f'{TEMP_START} {TEMP_STOP} {TEMP_STEP}'}",
                     f"wrdata {name}.dat v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
     return "\n".join([
         "GLOV trim sweep",

@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from glovtrim import TrimError, box_tc_ppm, fit_table, load_ladders, read_table  # noqa: E402
 from glovtrim.boxtc import tc_step_ppm, value_at  # noqa: E402
+from glovtrim.fit import vref_real_codes  # noqa: E402
+from glovtrim.ladder import TOP_CODE  # noqa: E402
 from sweeps import simulate  # noqa: E402
 
 DEFAULT_CODES = (16, 16)
@@ -42,10 +44,24 @@ def main():
     table = work / "vref_table.csv"
     write_table(table, {"temp_c": temp, "vref": first["default"]["vref"],
                         "vref_a2": first["a2_moved"]["vref"], "vref_a3": first["a3_moved"]["vref"]})
-    trim = fit_table(read_table(table), ladders, step=STEP)
+    # A die whose fit lies beyond a ladder is still measured, at that ladder's end code, and its
+    # negative margin is printed, since the span rows need the figure.
+    a2_real, a3_real, _, _ = vref_real_codes(temp, first["default"]["vref"], first["a2_moved"]["vref"],
+                                             first["a3_moved"]["vref"], ladders, STEP)
+    if all(-0.5 <= real < TOP_CODE + 0.5 for real in (a2_real, a3_real)):
+        trim = fit_table(read_table(table), ladders, step=STEP)
+        a2_code, a3_code = trim.a2_code, trim.a3_code
+        a2_margin, a3_margin = trim.a2_margin_lsb, trim.a3_margin_lsb
+        tc_pred = trim.tc_pred_ppm
+    else:
+        a2_code = min(max(round(a2_real), 0), TOP_CODE)
+        a3_code = min(max(round(a3_real), 0), TOP_CODE)
+        a2_margin, a3_margin = ladders.a2.margin_lsb(a2_real), ladders.a3.margin_lsb(a3_real)
+        tc_pred = float("nan")
+        print(f"fit beyond the ladders (A2 code {a2_real:.2f}, A3 code {a3_real:.2f}); measured at the end "
+              f"codes {a2_code} and {a3_code}", file=sys.stderr)
 
     # Trimmed part and one code step of each ladder
-    a2_code, a3_code = trim.a2_code, trim.a3_code
     second = simulate(work, "check", [("default_again", (a2_default, a3_default)),
                                       ("trimmed", (a2_code, a3_code)),
                                       ("a2_step", (a2_code + 1 if a2_code < 31 else a2_code - 1, a3_code)),
@@ -60,18 +76,19 @@ def main():
     figures = {
         "a2_code": a2_code,
         "a3_code": a3_code,
-        "a2": trim.a2,
-        "a3": trim.a3,
-        "a2_margin_lsb": trim.a2_margin_lsb,
-        "a3_margin_lsb": trim.a3_margin_lsb,
+        "a2": ladders.a2.value(a2_code),
+        "a3": ladders.a3.value(a3_code),
+        "a2_margin_lsb": a2_margin,
+        "a3_margin_lsb": a3_margin,
         "tc_untrimmed_ppm": box_tc_ppm(temp, first["default"]["vref"]),
-        "tc_pred_ppm": trim.tc_pred_ppm,
         "tc_ppm": box_tc_ppm(temp, trimmed),
         "vref27_v": value_at(temp, trimmed, 27.0),
         "vref27_untrimmed_v": value_at(temp, first["default"]["vref"], 27.0),
         "a2_lsb_ppm": tc_step_ppm(temp, trimmed, second["a2_step"]["vref"]),
         "a3_lsb_ppm": tc_step_ppm(temp, trimmed, second["a3_step"]["vref"]),
     }
+    if tc_pred == tc_pred:
+        figures["tc_pred_ppm"] = tc_pred
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and each fault below was worked by hand from
 the kit's model parameters. A second reading of the plan added the cases R1 to R4. The status column says what has been
-run so far; "open" means the covering run exists but the case is not closed at every corner yet.
+run so far. "Open" means that the covering run exists but the case is not closed at every corner yet, and the pending
+list says why.
 
 .. list-table::
    :header-rows: 1
@@ -18,20 +19,21 @@ run so far; "open" means the covering run exists but the case is not closed at e
    * - DR1
      - R2 sized from the 27 C current draws 2.5 % of the group 2 current at -40 C, where the PTAT current is lowest.
      - high
-     - I_P of 10 uA at 27 C, R2 of 2.47 MOhm and Rf of 18.4 MOhm, so the draw is about 1.5 % at -40 C.
-     - ``draw`` bench, -40 to 125 C at every corner, rows ``draw``.
-     - see README
+     - I_P of 10 uA at 27 C, R2 of 2.5 MOhm and Rf of 18.4 MOhm, so the draw is about 1.5 % at -40 C.
+     - ``draw`` bench, -40 to 125 C at every corner, row ``draw``.
+     - met at every corner
    * - DR2
      - About 10 pF of input-pair capacitance behind 0.8 MOhm at INN puts a pole near 20 kHz inside the summing loop.
      - high
      - INP is TAPA (18 kOhm), and a lead capacitor Cf across Rf with Rf Cf above R_INN C_IN.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
-     - see README
+     - margin met at every corner; start-up at slow_cold, 125 C open
    * - DR3
      - A flat error survives the TC trim. A1 offset, A2 offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
      - high
-     - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit.
+     - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
+       strings and R0 needed 0.2 % units: with 1.8 % units the A3 fit left its ladder on 18 of 20 samples.
      - ``trim`` with 20 samples (``vref_trim_mc`` and the untrimmed sigma beside it).
      - open
    * - DR4
@@ -39,51 +41,53 @@ run so far; "open" means the covering run exists but the case is not closed at e
        30 mV, and the first spans gave 5.2 ppm/C a step.
      - high
      - Each ladder has a compensating copy in the Rg path scaled by beta/(1 - beta), so k = beta (1 + Rf/Rg) never
-       moves. Spans A3 0.8 and A2 1.5, steps about 3.5 ppm/C.
+       moves. Spans A3 0.8 and A2 1.5, steps about 3.5 ppm/C. Steps at the carries are still coarse (design notes).
      - ``codes`` bench (all 32 codes of each ladder, ``make ladder-codes``), and the fit test with a ladder that ends
        0.5 short of the coefficient.
-     - see README
+     - open
    * - DR5
      - At ss, -40 C an nfet_01v8 switch with its source near 0.8 V has no overdrive, so the code is not applied.
      - high
-     - nfet_01v8_lvt switches 10 um wide in the diode-end strings (1.2 kOhm at 0.8 V, ss, -40 C, against a step of
-       7.8 kOhm), nfet_01v8 in the compensating strings whose sources sit near VSS.
+     - nfet_01v8_lvt switches 6 um wide in the diode-end strings (1.1 kOhm at 0.84 V, ss, -40 C, against a step of
+       7.8 kOhm), nfet_01v8 in the compensating strings whose sources sit near VSS. Narrower switches failed at
+       slow_cold (design notes).
      - ``codes`` and ``trim`` at slow_cold.
      - open
    * - DR6
      - Switch junction leakage at 125 C taken from INN moves VREF by I x Rf, about 16 ppm/C of box TC.
      - high
-     - Switches sit at the diode ends of R2 and R3 and at the VSS end of the copies, never on INN. Every MOS has ad,
-       as, pd and ps.
-     - ``trim`` at fast_hot with junction areas. The run on a copy with the switch areas at zero is not built yet.
+     - Switches sit at the diode ends of R2 and R3 and at the VSS end of the copies, never on INN, in an isolated
+       p-well on the diode end. Every MOS has ad, as, pd and ps.
+     - ``trim`` and ``codes`` at fast_hot with junction areas. A scratch run at tt with the switch areas at zero
+       showed 0.65 to 1.4 mV of VREF from leakage at 125 C, depending on the code (design notes).
      - open
    * - DR7
      - A start-up that releases on branch current lets go inside the dead band, where A1 sees only its offset.
      - high
      - The start-up compares the two ends of R0 and holds on until the diodes carry current.
      - ``startup`` at both temperature ends of every corner, and the planted fault that cuts the start-up branch.
-       The runs with A1's offset forced to three sigma are block runs of the core, recorded in the design notes.
-     - see README
+       The runs with A1's offset forced to three sigma were block runs of the core and are not kept.
+     - open at slow_cold, 125 C
    * - DR8
      - A fit on V1 to V3 alone is blind to A2's gain loss over temperature, the weights' TC and switch leakage.
      - medium
      - The trim bench fits on VREF itself, with basis curves measured by moving each ladder.
      - ``trim`` prints tc_pred_ppm beside the measured tc_ppm.
-     - see README
+     - fixed
    * - DR9
      - 45 dB of DC rejection is 2.02 mV over 0.36 V, and the diode nodes' unequal impedances turn mirror ripple into
        VREF ripple at 10 kHz.
      - high
      - PG and PC are referenced to VDD (A1 drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
-     - see README
+     - line met; supply rejection open (design notes)
    * - DR10
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
      - medium
      - R1/R0 chosen from a simulated sweep, and the ladders centred on the coefficients that the trim bench fits.
-     - Core block sweep of the branch current TC (design notes), ``trim`` at tt printing the margins.
-     - see README
+     - ``branch`` bench (branch current over temperature, every corner), ``trim`` at tt printing the margins.
+     - fixed
    * - R1
      - A real die has no pins on V1, V2 and V3, so a fit that needs them cannot trim it.
      - high
@@ -101,13 +105,21 @@ run so far; "open" means the covering run exists but the case is not closed at e
    * - R3
      - 10 fF from VDD to INN, behind Rf at 10 kHz, takes the whole 40 dB of supply rejection.
      - high
-     - No switch or driver touches INN, and the amplifier's input pair has its well on its own source. The extracted
-       coupling over all codes is judged once the core is drawn.
+     - No switch or driver touches INN, and A2's input pair has its well on its own source. The extracted coupling
+       over all codes is judged once the core is drawn.
      - ``psrr`` at every corner; the all-codes run on the extracted core is not built yet.
      - open
    * - R4
      - A step measured only at the trimmed codes passes a ladder whose large segment is wrong.
      - high
      - Every code of both ladders is simulated at every corner.
-     - ``codes`` bench, row ``lsb_every_code``.
-     - see README
+     - ``codes`` bench, row ``lsb_every_code`` (``make ladder-codes`` records one corner).
+     - fixed; the row itself is open
+   * - C1
+     - A later change of the core's ports. A loop bench that breaks the core at PG misses the local loop through A1's
+       output stage, so no margin can be read there.
+     - medium
+     - The core brings A1's output and the transconductor's gate out as two ports (A1O and GM), joined in the top
+       level, and the loop bench breaks that wire.
+     - ``loop_core`` at every corner.
+     - fixed

@@ -88,8 +88,8 @@ def fit_diodes(temp_c, v1, v2, v3, ladders, vref=None):
     )
 
 
-def fit_vref(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
-    """VREF-only path. vref_a2 and vref_a3 have one code moved by step from its default."""
+def vref_real_codes(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
+    """VREF-only path up to the codes: the real A2 and A3 codes and the two basis curves (per code)."""
     a2_ladder, a3_ladder = ladders.a2, ladders.a3
     for ladder in (a2_ladder, a3_ladder):
         if step == 0 or not 0 <= ladder.default + step <= TOP_CODE:
@@ -101,9 +101,13 @@ def fit_vref(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
     a2_basis = (vref_a2 - vref) / step
     a3_basis = (vref_a3 - vref) / step
     (a2_offset, a3_offset), _ = flatten(vref, [a2_basis, a3_basis])
+    return a2_ladder.default + a2_offset, a3_ladder.default + a3_offset, a2_basis, a3_basis
 
-    a2_real = a2_ladder.default + a2_offset
-    a3_real = a3_ladder.default + a3_offset
+
+def fit_vref(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
+    """VREF-only path. vref_a2 and vref_a3 have one code moved by step from its default."""
+    a2_ladder, a3_ladder = ladders.a2, ladders.a3
+    a2_real, a3_real, a2_basis, a3_basis = vref_real_codes(temp_c, vref, vref_a2, vref_a3, ladders, step)
     a2_code = a2_ladder.nearest_code(a2_real)
     a3_code = a3_ladder.nearest_code(a3_real)
 

@@ -2,7 +2,7 @@
 .subckt glov VDD VSS VREF A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
 
 * Banba core
-xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS ptat_core
+xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O A1O ptat_core
 xztc VSS NA NB TAPA TAPB ztc_gen
 xarray VDD VSS PG PC NA NB NE2 N3 pnp_array
 
@@ -12,8 +12,8 @@ xnet VSS INN VREF X2 G2 X3 G3 sum_net
 
 * Trim ladders
 * A3 sits in the R2 path from NE2 and A2 in the R3 path from N3, switches at the diode end.
-xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2 X3 G3 trim_ladder lunit=6.87 lcomp=10.79
-xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3 X2 G2 trim_ladder lunit=27.17 lcomp=41.25
+xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2 X3 G3 trim_ladder lunit=6.87 lcomp=12.10
+xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3 X2 G2 trim_ladder lunit=27.17 lcomp=45.94
 
 * Estimated wire loads
 * Metal runs between the array, the resistor field and the amplifiers, at about 0.1 fF/um.

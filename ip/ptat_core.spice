@@ -1,16 +1,23 @@
 * GLOV Banba core amplifier, reference leg, bias and start-up
-.subckt ptat_core VDD VSS TAPA TAPB NB NE2 PG PC NBIAS
+.subckt ptat_core VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM
+* A1O (A1's output) and GM (the transconductor's gate) are the two ends of one
+* wire, joined in the top level. Every loop of the core passes that wire once,
+* so the loop bench breaks the core there.
 
 * R0
-xr0 NB NE2 VSS sky130_fd_pr__res_high_po w=0.35 l=3.69 $ R1 string unit
+xr0 NB NE2 VSS sky130_fd_pr__res_high_po w=2.8 l=38.72 $ R1 string unit
 
 * reference leg
 xmr XR PG VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=16 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ copy of an M3 finger
 xcr PG PC XR VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ copy of the M3 cascode
-xmt PG OUT SG VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, PG is 0.2 V at ss -40 C
+xmt PG GM SG VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, PG is 0.2 V at ss -40 C
 xrg SG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.69 $ degeneration halves the loop gain
 
 * A1 tail and input pair
+* The pair's n-well sits on VDD: its body effect lifts TAIL enough to keep the
+* pair out of triode at ff 125 C. The gate-to-well capacitance puts VDD ripple on
+* TAPA and TAPB, which A2 gives back at VREF times its noise gain; see the
+* design notes on supply rejection.
 xmat TAIL PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
 xpa1 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
 xpa2 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
@@ -32,18 +39,18 @@ xnb1 D1 D1 LB1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=
 xnb2 LB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
 xnb3 D1 D1 LB2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
 xnb4 LB2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xn2a OUT O1 N2A VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
+xn2a A1O O1 N2A VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
 xn2b N2A O1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
-xn2c OUT O1 N2C VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
+xn2c A1O O1 N2C VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
 xn2d N2C O1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
-xp2 OUT G2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 5 uA
+xp2 A1O G2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 5 uA
 * The load of the second stage takes PG through a 10 kHz low-pass to VDD.
 * Driven from PG directly, it closed a positive loop around the output stage
 * and cost about 35 degrees of phase margin.
-xrf1 PG RF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=175 $ 1 MOhm
-xrf2 RF G2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=175 $ 1 MOhm
+xrf1 PG RF VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
+xrf2 RF G2 VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
 xcf VDD G2 VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 7 pF, inverted at every corner
-xrz OUT OZ VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ zero nulling
+xrz A1O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ zero nulling
 xcc OZ O1 sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF
 
 * cascode bias

@@ -20,11 +20,11 @@ WIDTH_UM = 0.35
 UNIT_LENGTH_UM = 500.0
 
 # Network values (MOhm) at the ladders' middle code
-BETA = 0.6
+BETA = 0.625
 RF = 18.4
-R2_MID = 2.47
+R2_MID = 2.544
 R3_MID = 3.44
-K = 0.907
+K = 0.9093
 
 # Ladder units (kOhm): one A3 step and one A2 step
 A3_STEP_KOHM = 7.8
@@ -90,8 +90,8 @@ def sum_net():
         "* Rg copies of R2 and R3",
         "* Each copy is R2 or R3 scaled by beta/(1 - beta), so a code step moves w1 with w2 or w3",
         "* and k = beta (1 + Rf/Rg) never moves.",
-        *string("g3", "INN", "G3", r2_fixed / comp, "R2 times 1.5"),
-        *string("g2", "INN", "G2", r3_fixed / comp, "R3 times 1.5"),
+        *string("g3", "INN", "G3", r2_fixed / comp, f"R2 times {BETA / (1 - BETA):.3g}"),
+        *string("g2", "INN", "G2", r3_fixed / comp, f"R3 times {BETA / (1 - BETA):.3g}"),
         "",
         "* Rg, sets k",
         *string("rg", "INN", "VSS", rg_fixed, "0.5 MOhm unit, ratio match"),
@@ -137,9 +137,12 @@ def trim_ladder():
         out.append(f"xn{msb_first} en{msb_first} B{msb_first} VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 {finger(0.5)}  $ static driver")
         out.append("")
     out += ["* Isolated p-well of the diode-end switches",
-            "* The well sits on MA, so the switch junctions see almost no bias and leak nothing into the",
-            "* ladder at 125 C. Its deep n-well goes to VDD.",
-            "xwell MA VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70  $ 15 by 20 um well",
+            "* The well sits on MA, so no switch junction sees more than the drop across the ladder, and",
+            "* the leakage at 125 C stays near the diode end. Its deep n-well goes to VDD.",
+            "* The well's own junction to the deep n-well is left out of this netlist: the kit's pw2dn",
+            "* diode model stalls the transient (2879 time points against 101 for the first 3 us of",
+            "* power-up at tt), and by the kit's saturation current it leaks under 1 nA into MA at",
+            "* 125 C, 0.01 % of that diode's current.",
             "",
             ".ends trim_ladder", ""]
     return "\n".join(out)
