@@ -14,35 +14,34 @@ xmt PG GM SG VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.5
 xrg SG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.69 $ degeneration halves the loop gain
 
 * A1 tail and input pair
-* The pair's n-well sits on VDD: its body effect lifts TAIL enough to keep the
-* pair out of triode at ff 125 C. The gate-to-well capacitance puts VDD ripple on
-* TAPA and TAPB, which A2 gives back at VREF times its noise gain; see the
-* design notes on supply rejection.
+* The pair's n-well sits on TAIL. On VDD, its gate-to-well capacitance put VDD
+* ripple on TAPA and TAPB, and A2 returned it at VREF times its noise gain.
 xmat TAIL PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xpa1 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa2 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa3 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa4 O1 TAPA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb1 D1 TAPB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb2 D1 TAPB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb3 D1 TAPB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb4 D1 TAPB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa1 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa2 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa3 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa4 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb1 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb2 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb3 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb4 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
 
 * A1 load and second stage
-* Each load is 2 by 2 units of 8 / 20, which is 16 / 40 for offset with the
-* VGS of 8 / 20, low enough for the input pair at ff 125 C.
-xna1 O1 D1 LA1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xna2 LA1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xna3 O1 D1 LA2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xna4 LA2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xnb1 D1 D1 LB1 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xnb2 LB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xnb3 D1 D1 LB2 VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xnb4 LB2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset
-xn2a A1O O1 N2A VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
-xn2b N2A O1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
-xn2c A1O O1 N2C VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
-xn2d N2C O1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ load density at 5 uA
+* Each load is 2 by 2 units of 32 / 5, which is 64 / 10. Its area sets the
+* offset, and its low VGS leaves the pair 0.15 V of drain voltage at ff 125 C
+* with no body effect to lift TAIL.
+xna1 O1 D1 LA1 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna2 LA1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna3 O1 D1 LA2 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna4 LA2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb1 D1 D1 LB1 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb2 LB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb3 D1 D1 LB2 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb4 LB2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xn2a A1O O1 N2A VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
+xn2b N2A O1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
+xn2c A1O O1 N2C VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
+xn2d N2C O1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
 xp2 A1O G2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 5 uA
 * The load of the second stage takes PG through a 10 kHz low-pass to VDD.
 * Driven from PG directly, it closed a positive loop around the output stage

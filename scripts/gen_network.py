@@ -22,9 +22,9 @@ UNIT_LENGTH_UM = 500.0
 # Network values (MOhm) at the ladders' middle code
 BETA = 0.625
 RF = 18.4
-R2_MID = 2.544
-R3_MID = 3.44
-K = 0.9093
+R2_MID = 2.4836
+R3_MID = 3.8233
+K = 0.8997
 
 # Ladder units (kOhm): one A3 step and one A2 step
 A3_STEP_KOHM = 7.8
@@ -129,20 +129,20 @@ def trim_ladder():
         for unit in range(weight):
             out.append(f"xc{msb_first}_{unit} {inner[unit]} {inner[unit + 1]} VSS sky130_fd_pr__res_high_po "
                        f"w={WIDTH_UM} l={{lcomp}}")
-        out.append(f"xs{msb_first} {top} en{msb_first} {bottom} MA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 "
-                   f"{finger(6)}  $ 1.4 kOhm at 0.85 V, ss -40 C")
+        out.append(f"xs{msb_first} {top} en{msb_first} {bottom} MB sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 "
+                   f"{finger(24)}  $ 0.25 kOhm at 0.84 V, ss -40 C")
         out.append(f"xt{msb_first} {ctop} en{msb_first} {cbottom} VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
                    f"{finger(4)}  $ source near VSS")
         out.append(f"xp{msb_first} en{msb_first} B{msb_first} VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 {finger(1)}  $ static driver")
         out.append(f"xn{msb_first} en{msb_first} B{msb_first} VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 {finger(0.5)}  $ static driver")
         out.append("")
-    out += ["* Isolated p-well of the diode-end switches",
-            "* The well sits on MA, so no switch junction sees more than the drop across the ladder, and",
-            "* the leakage at 125 C stays near the diode end. Its deep n-well goes to VDD.",
-            "* The well's own junction to the deep n-well is left out of this netlist: the kit's pw2dn",
-            "* diode model stalls the transient (2879 time points against 101 for the first 3 us of",
-            "* power-up at tt), and by the kit's saturation current it leaks under 1 nA into MA at",
-            "* 125 C, 0.01 % of that diode's current.",
+    out += ["* Isolated p-well of the switches",
+            "* The ladder's current flows from the diode end MA to MB, so MB is its lowest node. The well",
+            "* sits on MB and its deep n-well on MA, so every junction is reverse biased by no more than the",
+            "* ladder's drop, and what leaks stays inside the ladder. With the well on MA, the junctions",
+            "* below it were forward biased by up to 80 mV, and their current at 125 C reached INN.",
+            "* The junctions of the well itself are left out of this netlist: the kit's pw2dn diode model",
+            "* stalls the transient (2879 time points against 101 for the first 3 us of power-up at tt).",
             "",
             ".ends trim_ladder", ""]
     return "\n".join(out)
