@@ -1,4 +1,4 @@
-GLOV supply rejection at 10 kHz
+GLOV supply rejection at 10 kHz, at the default codes and with every ladder switch closed
 .include fixture.spi
 .include started.spi
 vsrc vsrc 0 dc {vdd} ac 1
@@ -9,13 +9,27 @@ save v(vref)
 op
 let vstarted = v(vref)
 ac dec 20 100 1meg
-meas ac gain10k find vdb(vref) at=10k
-let psrr10k_db = -gain10k
-if abs(op1.vstarted - 1) lt 0.1
+meas ac gain_default find vdb(vref) at=10k
+
+* Codes 0 and 0 close every switch of both ladders
+alterparam closed = 1
+reset
+op
+let vclosed = v(vref)
+ac dec 20 100 1meg
+meas ac gain_closed find vdb(vref) at=10k
+
+let psrr10k_db = -ac1.gain_default
+if ac2.gain_closed gt ac1.gain_default
+  let psrr10k_db = -ac2.gain_closed
+end
+if abs(op1.vstarted - 1) lt 0.1 and abs(op2.vclosed - 1) lt 0.1
   print psrr10k_db
 else
   setplot op1
-  echo "reference not started: VREF $&vstarted V"
+  echo "reference not started: VREF $&vstarted V at the default codes"
+  setplot op2
+  echo "VREF $&vclosed V with every switch closed"
 end
 .endc
 .end

@@ -16,13 +16,16 @@ Block runs gave 116 to 119 dB of gain and 83 to 90 degrees of phase margin with 
 Switch leakage into the ladders at 125 C
 ----------------------------------------
 
-With the diode-end switches of each ladder in the common p-substrate, their drain junctions leaked into the ladder
-nodes at 125 C and VREF rose by 3.5 mV near the hot end in the temperature sweep at tt. The switches now sit in an
-isolated p-well tied to the diode end (MA) of their ladder, so their junctions carry almost no bias.
+With the ladder switches in the common p-substrate, their junctions leaked into the ladder nodes at 125 C and VREF
+rose by 3.5 mV near the hot end of the temperature sweep at tt. The switches were then put in an isolated p-well tied
+to the diode end (MA) of their ladder. That well is the ladder's highest node, since the network draws current from
+the diode towards INN, so the junctions below it were forward biased by up to 80 mV in the A2 ladder. Their current
+at 125 C depended on the code and reached INN, which made the coarse steps described below. The well now sits on
+the network end (MB), the ladder's lowest node, with its deep n-well on MA. Every junction is then reverse biased by
+no more than the ladder's drop, and what leaks stays inside the ladder.
 
-The kit's model of the well's own junction to its deep n-well (``diode_pw2dn``) stalls the transient: the first
-3 us of power-up at tt took 2879 time points with it and 101 without. The junction is left out of the ladder netlist,
-since by the kit's saturation current it leaks under 1 nA into MA at 125 C, 0.01 % of that diode's current.
+The kit's model of the well's own junctions (``diode_pw2dn``) stalls the transient: the first 3 us of power-up at tt
+took 2879 time points with it and 101 without. Those junctions are left out of the ladder netlist.
 
 R1/R0 ratio and the branch TC
 -----------------------------
@@ -60,32 +63,34 @@ Ladder centres
 --------------
 
 The ladders were first centred on the hand fit (A3 = 8.23, k = 0.907). The trim bench at tt fitted A3 = 7.97 and
-picked A3 code 25 of 31, with VREF(27 C) 2.5 mV low after trim. R2 at the middle code is now 2.544 MOhm and k is
-0.9093, from that fit. With the new R1 strings the trim bench at tt picked codes 13 and 17.
+picked A3 code 25 of 31, with VREF(27 C) 2.5 mV low after trim. Each later change to the switches, the R1 strings or
+A1 moved the fit again, so the centres were taken once more from the trim bench at tt on the final circuit: R2 is
+2.4836 MOhm and R3 3.8233 MOhm at the middle code, and k is 0.8997. The trim bench at tt then picks A2 code 17 and
+A3 code 15.
 
 Coarse steps at the ladders' carries
 ------------------------------------
 
-The ladders have one shunt switch a bit (nfet_01v8_lvt, 6 um), closed when the bit is low. The codes bench at tt
-found the A2 step from code 15 to 16 at 9.0 ppm/C and from 23 to 24 at 8.0 ppm/C, against about 3.1 for their
-neighbours, so the row on the largest step between adjacent codes is not met. Two causes add up at a carry. The
-number of closed switches changes by more than one, so the step carries extra on-resistance with its own TC. And at
-125 C the junctions of the ladder nodes above MA leak: a scratch copy with the switches' junction areas at zero moved
-VREF at 125 C by 0.65 to 1.4 mV against the real one, depending on how many segments were in.
-
-Two other ladders were tried on the whole circuit and dropped:
+The first ladders had one 6 um shunt switch a bit, in a well on MA. The codes bench at tt found the A2 step from code
+15 to 16 at 9.0 ppm/C and from 23 to 24 at 8.0 ppm/C, against about 3.1 for their neighbours. Two causes added up at
+a carry, where the number of closed switches changes by more than one. The step carried extra on-resistance with its
+own TC, and at 125 C the forward-biased junctions below the well moved VREF by 0.65 to 1.4 mV depending on the code
+(a scratch copy with the switches' junction areas at zero showed the second part). Three ladders were tried on the
+whole circuit before the one that stays:
 
 1. Switch widths halving from the LSB up (8 to 0.5 um), so that each on-resistance scales with its segment. The
    largest step fell to 4.7 ppm/C at tt and 4.9 ppm/C at fast_hot, but at slow_cold, -40 C the narrow switches have
    so little overdrive that their on-resistance doubles for 50 mV on their source. The step from 15 to 16 rose to
    51 ppm/C and bent the untrimmed curve so far that the fit left the A2 ladder.
 2. A series and a bypass switch in each bit (4 um each), so that five switches are closed at every code. Steps at
-   -40 C came out clean, but the larger junction area raised the leakage steps at 125 C (10.8 ppm/C at tt), and the
-   five switches' on-resistance follows VDD, so the line regulation at tt, -40 C rose from 1.39 to 2.87 mV.
+   -40 C came out clean, but the leakage steps at 125 C grew (10.8 ppm/C at tt), and the five switches'
+   on-resistance follows VDD, so the line regulation at tt, -40 C rose from 1.39 to 2.87 mV.
+3. The first ladder with its well moved to MB. The hot steps went (4.4 ppm/C at fast_hot), but slow_cold still gave
+   8.4 ppm/C from on-resistance.
 
-The junction leakage is the part still open. Its share that reaches INN grows with the resistance between the node
-and the diode, and the reverse bias of each junction changes with the code as long as it is under about four thermal
-voltages.
+The ladders now have 24 um shunt switches (0.25 kOhm at ss, -40 C) in the well on MB. The codes bench gives a
+largest step of 4.6 ppm/C at slow_cold, and the line regulation fell to 0.36 mV, since the switches' on-resistance
+had been most of the supply dependence of the weights.
 
 Mismatch of the R1 strings
 --------------------------
@@ -100,29 +105,39 @@ flattest branch current moved from R1/R0 = 15 to 16. The taps sit 10 units up (b
 Supply rejection at 10 kHz
 --------------------------
 
-The psrr bench at tt gives 17.8 dB against the specification's 40 dB, and the row stays on the pending list.
-The ripple enters through A1's input pair. Its n-well sits on VDD, and the gate-to-well capacitance of the
-4 x 55/20 devices on each side puts about -44 dB of VDD on TAPA and TAPB. A2 takes TAPA as its non-inverting input
-and returns it at VREF times its noise gain of 23. Three attempts were made in scratch copies at tt:
+The psrr bench first gave 17.8 dB at tt against the specification's 40 dB. The ripple entered through A1's input
+pair. With its n-well on VDD, the gate-to-well capacitance of the 4 x 55/20 devices on each side put about -44 dB of
+VDD on TAPA and TAPB, and A2, which takes TAPA as its non-inverting input, returned it at VREF times its noise gain.
+Three attempts to move the wells were made in scratch copies at tt:
 
-1. The pair's well tied to TAIL. VREF ripple fell to -36.8 dB (36.8 dB of rejection), but the pair lost its body
-   effect and with it the headroom above its NMOS load. At tt, 125 C the pair's drains sat 43 mV below TAIL and A1
-   had 4.6 mV of systematic offset, so VREF moved by 17 mV.
+1. Wells on TAIL. VREF ripple fell to -36.8 dB, but the pair lost its body effect and with it the headroom above its
+   NMOS load. At tt, 125 C the pair's drains sat 43 mV below TAIL and A1 had 4.6 mV of systematic offset.
 2. As 1, with the A1 load and second stage in nfet_01v8_lvt. The offset at ff, 125 C, 1.62 V was still 1.8 mV.
 3. As 1, with the pair in pfet_01v8. Its VSG of 1.09 V at -40 C pushed the tail source into triode at 1.62 V.
 
-With attempt 1 in place, most of the rest came from NBIAS, which follows PG's small error in tracking VDD. Holding
-NBIAS still in a scratch run gave 49.6 dB. The next step is to rework A1's first stage for headroom with its wells on
-TAIL, and to filter or cascode A2's bias.
+The psrr bench measures at the default codes and with every ladder switch closed, and prints the worse. The core
+now has the wells on TAIL with loads of 64/10 in place of 16/40, at the same area. Their lower VGS leaves the
+pair 0.15 V of drain voltage at ff, 125 C, and A1's systematic offset is at most 0.1 mV over the corners. The
+supply rejection rose to 29.7 to 32.5 dB over the corners, and the row stays on the pending list. In scratch runs at
+fast_hot, holding the ladder switches' gates still gave 34.6 dB, and holding A2's bias (NBIAS) still as well gave
+57 dB. The closed switches' gates sit at VDD and couple into the upper nodes of the A2 ladder, and NBIAS follows
+PG's small error in tracking VDD. Both fixes are filters, and each needs a start-up bypass so that the codes and A2's
+bias are in place within the start-up time.
 
 Start-up at slow_cold, 125 C
 ----------------------------
 
-The startup bench at slow_cold, 125 C gives 116 us against the specification's 100 us; every other corner and
-temperature end settles in time. A transient with the inner nodes saved shows the sequence. The core starts near
-15 us, but its current overshoots when the start-up releases (PG falls to 0.22 V), because the A1 load's gate follows
-PG only through its 10 kHz filter. The core then falls back with A1 out of regulation, the comparator kicks it a
-second time near 30 us, and it settles near 45 us. A2 follows TAPA through all of this, so VREF swings from rail to
-rail, and the filter's slow mode leaves a 2 % overshoot on VREF that decays until about 115 us. A filter of half the
-resistance gave 107 us in a scratch run. The fix belongs in the core's start-up and in the A1 load's bias, and is
-not made yet.
+The startup bench at slow_cold, 125 C gives 111 us against the specification's 100 us. The other five cases take
+55 to 98 us. A transient with the inner nodes saved shows the sequence. The core starts near 15 us, but its current
+overshoots when the start-up releases (PG falls to 0.26 V against 0.42 V final). The A1 load's gate G2 follows PG
+only through its 10 kHz filter, so while A1 slews, the local loop through the load drives the current further up.
+The core then falls back with A1 out of regulation, the comparator kicks it a second time near 28 us, and it settles
+near 45 us. A2 follows TAPA through all of this, so VREF swings from rail to rail and needs until about 80 us to
+recover. G2 then settles to PG with the filter's time constant, and the A1 offset that this leaves meanwhile is a 2 %
+overshoot on VREF that decays until about 110 us.
+
+Scratch runs of the startup bench at the three corners, with the first A1, tried a PG kick four times weaker
+(135 us at slow_cold, 125 C), four and ten times stronger (111 and 118 us), the filter at half and a quarter of its
+resistance (107 and 89 us, but the core loop's margin fell to 54 and 30 degrees at fast_hot), and a bypass of the
+filter held on for 20 us after the release (no operating point at slow_cold). The fix belongs in the A1 load's bias, so that the core has no slow
+local loop, and is not made yet.

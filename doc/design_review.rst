@@ -27,7 +27,7 @@ list says why.
      - high
      - INP is TAPA (18 kOhm), and a lead capacitor Cf across Rf with Rf Cf above R_INN C_IN.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
-     - margin met at every corner; start-up at slow_cold, 125 C open
+     - margin met at every corner (75.9 degrees at worst); start-up at slow_cold, 125 C open
    * - DR3
      - A flat error survives the TC trim. A1 offset, A2 offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
@@ -35,32 +35,33 @@ list says why.
      - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
        strings and R0 needed 0.2 % units: with 1.8 % units the A3 fit left its ladder on 18 of 20 samples.
      - ``trim`` with 20 samples (``vref_trim_mc`` and the untrimmed sigma beside it).
-     - open
+     - met, 0.979 to 1.029 V over 20 samples, so the worst sample has under 1 mV to spare
    * - DR4
      - A switched segment in R2 moves w1 by only beta of its step, so a code step moved the trimmed level by up to
        30 mV, and the first spans gave 5.2 ppm/C a step.
      - high
      - Each ladder has a compensating copy in the Rg path scaled by beta/(1 - beta), so k = beta (1 + Rf/Rg) never
-       moves. Spans A3 0.8 and A2 1.5, steps about 3.5 ppm/C. Steps at the carries are still coarse (design notes).
+       moves. Spans A3 0.8 and A2 1.5, steps about 3.5 ppm/C. The carries needed wide switches in a well on the
+       ladder's lowest node (design notes).
      - ``codes`` bench (all 32 codes of each ladder, ``make ladder-codes``), and the fit test with a ladder that ends
        0.5 short of the coefficient.
-     - open
+     - fixed
    * - DR5
      - At ss, -40 C an nfet_01v8 switch with its source near 0.8 V has no overdrive, so the code is not applied.
      - high
-     - nfet_01v8_lvt switches 6 um wide in the diode-end strings (1.1 kOhm at 0.84 V, ss, -40 C, against a step of
-       7.8 kOhm), nfet_01v8 in the compensating strings whose sources sit near VSS. Narrower switches failed at
+     - nfet_01v8_lvt switches 24 um wide in the diode-end strings (0.25 kOhm at 0.84 V, ss, -40 C, against a step
+       of 7.8 kOhm), nfet_01v8 in the compensating strings whose sources sit near VSS. Narrower switches failed at
        slow_cold (design notes).
      - ``codes`` and ``trim`` at slow_cold.
-     - open
+     - fixed
    * - DR6
      - Switch junction leakage at 125 C taken from INN moves VREF by I x Rf, about 16 ppm/C of box TC.
      - high
      - Switches sit at the diode ends of R2 and R3 and at the VSS end of the copies, never on INN, in an isolated
-       p-well on the diode end. Every MOS has ad, as, pd and ps.
+       p-well on the ladder's lowest node, so what leaks stays inside the ladder. Every MOS has ad, as, pd and ps.
      - ``trim`` and ``codes`` at fast_hot with junction areas. A scratch run at tt with the switch areas at zero
-       showed 0.65 to 1.4 mV of VREF from leakage at 125 C, depending on the code (design notes).
-     - open
+       showed 0.65 to 1.4 mV of VREF from leakage at 125 C while the well sat on the diode end (design notes).
+     - fixed
    * - DR7
      - A start-up that releases on branch current lets go inside the dead band, where A1 sees only its offset.
      - high
@@ -80,7 +81,7 @@ list says why.
      - high
      - PG and PC are referenced to VDD (A1 drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
-     - line met; supply rejection open (design notes)
+     - line met (0.36 mV at worst); supply rejection open at 29.7 dB (design notes)
    * - DR10
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
@@ -105,16 +106,17 @@ list says why.
    * - R3
      - 10 fF from VDD to INN, behind Rf at 10 kHz, takes the whole 40 dB of supply rejection.
      - high
-     - No switch or driver touches INN, and A2's input pair has its well on its own source. The extracted coupling
-       over all codes is judged once the core is drawn.
-     - ``psrr`` at every corner; the all-codes run on the extracted core is not built yet.
+     - No switch or driver touches INN, the switches sit at the diode ends, and both amplifiers' input pairs have
+       their wells on their own sources. The drawn core gets a budget of 2 fF from VDD to INN over all codes.
+     - ``psrr`` at every corner, at the default codes and with every switch closed (the worse is printed). The
+       extracted core is not built yet, so the layout budget is on the pending list.
      - open
    * - R4
      - A step measured only at the trimmed codes passes a ladder whose large segment is wrong.
      - high
      - Every code of both ladders is simulated at every corner.
      - ``codes`` bench, row ``lsb_every_code`` (``make ladder-codes`` records one corner).
-     - fixed; the row itself is open
+     - fixed
    * - C1
      - A later change of the core's ports. A loop bench that breaks the core at PG misses the local loop through A1's
        output stage, so no margin can be read there.
