@@ -2,18 +2,14 @@
 """GLOV ladder bench: every code of each ladder, with the TC step and the VREF(27 C) step to the next code."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
-
-import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glovtrim import TrimError  # noqa: E402
 from glovtrim.boxtc import tc_step_ppm  # noqa: E402
-from sweeps import simulate  # noqa: E402
+from sweeps import print_figures, run_bench, simulate  # noqa: E402
 
 DEFAULT_CODE = 16
 SPAN = "-40 125 55"
@@ -54,13 +50,8 @@ def main():
 
     (work / "codes.txt").write_text("\n".join(record) + "\n")
     print("\n".join(record), file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
-        print(f"ladder bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "ladder")

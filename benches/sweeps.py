@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -75,3 +76,17 @@ def simulate(work, label, runs, vdd, sweep=None, points=None):
             raise TrimError(f"sweep {name} is not the started circuit (VREF {vref.min():.3f} to {vref.max():.3f} V)")
         sweeps[name] = {"temp": temp, "vref": vref, "v1": v1, "v2": v2, "v3": v3}
     return sweeps
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(main, name):
+    """Run a command bench; a failed simulation or fit ends it with a non-zero exit."""
+    try:
+        main()
+    except (TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

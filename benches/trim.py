@@ -2,7 +2,6 @@
 """GLOV trim bench: fit the codes from VREF alone, apply them and measure the trimmed part."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ from glovtrim import TrimError, box_tc_ppm, fit_table, load_ladders, read_table 
 from glovtrim.boxtc import tc_step_ppm, value_at  # noqa: E402
 from glovtrim.fit import vref_real_codes  # noqa: E402
 from glovtrim.ladder import TOP_CODE  # noqa: E402
-from sweeps import simulate  # noqa: E402
+from sweeps import print_figures, run_bench, simulate  # noqa: E402
 
 DEFAULT_CODES = (16, 16)
 STEP = 8
@@ -89,13 +88,8 @@ def main():
     }
     if tc_pred == tc_pred:
         figures["tc_pred_ppm"] = tc_pred
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (TrimError, OSError, ValueError, subprocess.TimeoutExpired) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim")
