@@ -33,7 +33,7 @@ R1/R0 ratio and the branch TC
 The hand fit set R1/R0 to 16.3 for a zero-TC branch. It left out the head resistance of the short R1 units and the
 PNP's VAR and TNF terms. Block sweeps of the core over -40 to 125 C put the flattest branch current at R1/R0 = 15
 for 0.35 um wide units. Those units were later widened for matching (see the R1 strings below), and the ratio
-became 16. The branch bench at tt gives 19.70, 19.94 and 19.79 uA at -40, 25 and 125 C.
+became 16 from a hand estimate. The branch bench at tt gives 19.70, 19.94 and 19.79 uA at -40, 25 and 125 C.
 
 res_xhigh_po in the core
 ------------------------
@@ -99,8 +99,11 @@ The first R1 strings and R0 were built from 0.35 by 3.69 um units (1.8 % sigma e
 the untrimmed VREF at 27 C spread from 0.925 to 1.080 V, and 18 of the 20 fits asked for an A3 code beyond the
 ladder, by up to 59 codes. The tap ratios of the two strings set NA - NB, an error of a few mV against the 46 mV
 across R0, so the PTAT current and with it V1 move by percent, and V1 has a weight of about 13 in VREF. The units are
-now 2.8 by 38.72 um (0.2 % each). At this width the head resistance, which has no TC, is only 3 % of a unit, so the
-flattest branch current moved from R1/R0 = 15 to 16. The taps sit 10 units up (beta = 0.625).
+now 2.8 by 38.72 um (0.2 % each). At this width the head resistance, which has no TC, is only 3 % of a unit, and a
+hand estimate with the unit's higher TC puts the flattest branch current near R1/R0 = 16.3, so the strings now have 16
+units. No sweep of the ratio was run with the wide units: the branch bench at tt gives a box TC of 77 ppm/C against
+60 ppm/C with the first units at 15. The taps sit 10 units up (beta = 0.625). With 20 samples the untrimmed sigma
+fell to 8.6 mV and every fit stayed inside both ladders.
 
 Supply rejection at 10 kHz
 --------------------------

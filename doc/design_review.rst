@@ -86,9 +86,11 @@ list says why.
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
      - medium
-     - R1/R0 chosen from a simulated sweep, and the ladders centred on the coefficients that the trim bench fits.
-     - ``branch`` bench (branch current over temperature, every corner), ``trim`` at tt printing the margins.
-     - fixed
+     - The ladders centred on the coefficients that the trim bench fits at tt. R1/R0 came from a simulated sweep for
+       the first resistor units; for the wide units that replaced them it is 16 from a hand estimate, not yet swept.
+     - ``branch`` bench (branch current over temperature, every corner, 77 ppm/C box at tt), ``trim`` at tt printing
+       the margins.
+     - ladder centres fixed; the R1/R0 sweep for the wide units is open
    * - R1
      - A real die has no pins on V1, V2 and V3, so a fit that needs them cannot trim it.
      - high

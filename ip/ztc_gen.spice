@@ -3,8 +3,9 @@
 
 * Every segment is the R0 unit, so R1 / R0 = 16 holds over temperature and
 * process. Each unit is 2.8 um wide, for 0.2 % matching. At this width the
-* head, which has no TC, is 3 % of the unit, and the flattest branch current
-* moves to R1 / R0 = 16. The taps sit 10 units above VSS (beta = 0.625).
+* head, which has no TC, is only 3 % of the unit, so the unit's TC rises and
+* a hand estimate puts the flattest branch current near R1 / R0 = 16.3. The
+* taps sit 10 units above VSS (beta = 0.625).
 
 * string from NA, tapped at 10 / 16
 xra01 NA SA1 VSS sky130_fd_pr__res_high_po w=2.8 l=38.72

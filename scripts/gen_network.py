@@ -140,7 +140,7 @@ def trim_ladder():
             "* The ladder's current flows from the diode end MA to MB, so MB is its lowest node. The well",
             "* sits on MB and its deep n-well on MA, so every junction is reverse biased by no more than the",
             "* ladder's drop, and what leaks stays inside the ladder. With the well on MA, the junctions",
-            "* below it were forward biased by up to 80 mV, and their current at 125 C reached INN.",
+            "* below it were forward biased by up to about 80 mV, and their current at 125 C reached INN.",
             "* The junctions of the well itself are left out of this netlist: the kit's pw2dn diode model",
             "* stalls the transient (2879 time points against 101 for the first 3 us of power-up at tt).",
             "",
