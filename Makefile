@@ -1,45 +1,71 @@
 # GLOV build and sign-off targets
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_low,ff_low,sf_low,fs_low,ss_res_low,ff_res_high
 CORNER ?= tt
+SEED ?= 2
 
-.PHONY: all network unit signoff test trim sim ladder-codes pending clean
+.PHONY: all network unit signoff test trim sim ladder-codes crossings level pending clean
 
-all: network
+all: network gds
+
+include layout.mk
 
 # Generated netlists
-network: ip/sum_net.spice ip/trim_ladder.spice ip/ladders.toml
+network: ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml
 
-ip/sum_net.spice ip/trim_ladder.spice ip/ladders.toml: scripts/gen_network.py
+ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml: scripts/gen_network.py
 	$(PYTHON) scripts/gen_network.py
 
 # Trim fit tests
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Whole sign-off on every configuration
-signoff: network
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# Whole sign-off on every configuration; a failed one does not stop the others
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: unit signoff pending
+test: unit signoff
 
 # Trim the typical corner and print VREF over temperature
-trim: network
+trim: all
 	signoff sim signoff/glov.toml trim --corner $(CORNER) --samples 0 --out build/trim
 	@cat build/trim/spec/trim/$(CORNER)/trimmed.csv
 
 # One bench at one corner while designing
-sim: network
+sim: all
 	signoff sim signoff/glov.toml $(BENCH) --corner $(CORNER) --out build/sim
 
 # Every code of both ladders at one corner, recorded
-ladder-codes: network
+ladder-codes: all
 	signoff sim signoff/glov.toml codes --corner $(CORNER) --samples 0 --out build/codes
 	cp build/codes/spec/codes/$(CORNER)/codes.txt doc/records/ladder_codes_$(CORNER).txt
+
+# Every bench at the crossings of the corners' skews, recorded with signoff's own tables.
+# The sweeps over temperature run once; the rest at both ends.
+crossings: all
+	-signoff sim benches/crossings.toml trim codes branch draw --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/sweeps
+	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum iq \
+	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
+	{ echo "# written by make crossings: signoff sim on benches/crossings.toml, schematic, nominal circuit"; \
+	  for part in sweeps ends; do echo; cat build/crossings/$$part/spec/table.md; echo; \
+	    cat build/crossings/$$part/spec/values.csv; done; } > doc/records/crossings.txt
+
+# The trim bench on 20 samples of a second seed, recorded
+level: all
+	-signoff sim signoff/glov.toml trim --seed $(SEED) --out build/level
+	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt, schematic"; \
+	  echo; cat build/level/spec/table.md; echo; cat build/level/spec/values.csv; } > doc/records/level_seed$(SEED).txt
 
 clean:
 	rm -rf build

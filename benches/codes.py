@@ -25,7 +25,6 @@ def code_runs(ladder):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     record = [f"# written by benches/codes.py (make ladder-codes) at corner {corner}, schematic",
               "# TC step over -40 to 125 C and VREF(27 C) step from each code to the next, other ladder at 16",
@@ -33,8 +32,8 @@ def main():
     figures = {}
     for ladder in ("a2", "a3"):
         runs = code_runs(ladder)
-        ends = simulate(work, f"{ladder}_span", runs, vdd, sweep=SPAN, points=4)
-        room = simulate(work, f"{ladder}_room", [(f"{name}_27", codes) for name, codes in runs], vdd,
+        ends = simulate(work, f"{ladder}_span", runs, sweep=SPAN, points=4)
+        room = simulate(work, f"{ladder}_room", [(f"{name}_27", codes) for name, codes in runs],
                         sweep="27 27 1", points=1)
         steps, jumps = [], []
         for code in range(31):

@@ -5,13 +5,14 @@ vsrc vsrc 0 dc {vdd}
 
 .control
 set num_threads=1
-save v(vref) i(vsense_ne2) i(vsense_x3) i(vsense_n3)
-save @q.xarray.xq_r2c3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] @q.xarray.xq_r3c2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+save v(vref) i(vsense_nb) i(vsense_ne2) i(vsense_x3) i(vsense_n3)
 dc temp -40 125 5
 
-* Group 2 from the R0 current, group 3 from its two units
+* Group 2 takes R0's current less the A3 ladder's draw. Group 3 takes the M3 leg less the
+* A2 ladder's draw. M3 is read as half of the M2 leg at NB, since the drawn array keeps no
+* device names; the legs' ratio error is a few tenths of a percent of the share.
 let diode2 = i(vsense_ne2) - i(vsense_x3)
-let diode3 = @q.xarray.xq_r2c3.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie] + @q.xarray.xq_r3c2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ie]
+let diode3 = i(vsense_nb)/2 - i(vsense_n3)
 let share2 = 100*abs(i(vsense_x3))/diode2
 let share3 = 100*abs(i(vsense_n3))/diode3
 let worst2 = vecmax(share2)

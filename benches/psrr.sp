@@ -12,7 +12,8 @@ ac dec 20 100 1meg
 meas ac gain_default find vdb(vref) at=10k
 
 * Codes 0 and 0 close every switch of both ladders
-alterparam closed = 1
+alterparam a2code = 0
+alterparam a3code = 0
 reset
 op
 let vclosed = v(vref)

@@ -11,45 +11,23 @@ from glovtrim import TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMP_START, TEMP_STOP, TEMP_STEP = -40, 125, 5
-CODE_SOURCE_OHMS = "10k"
+PROBES = "v(vref) v(xglov.xopen.na) v(xglov.ne2) v(xglov.n3)"
 
 
-def code_sources():
-    lines = []
-    for ladder in ("a2", "a3"):
-        for bit in range(5):
-            lines.append(f"v{ladder}_{bit} p{ladder}_{bit} 0 dc 0")
-            lines.append(f"r{ladder}_{bit} p{ladder}_{bit} {ladder}_{bit} {CODE_SOURCE_OHMS}")
-    return lines
-
-
-def set_codes(a2_code, a3_code, vdd):
-    lines = []
-    for ladder, code in (("a2", a2_code), ("a3", a3_code)):
-        for bit in range(5):
-            level = vdd if code >> bit & 1 else 0
-            lines.append(f"alter v{ladder}_{bit} dc = {level}")
-    return lines
-
-
-def deck(runs, vdd, sweep=None):
+def deck(runs, sweep=None):
     """One ngspice run: a temperature sweep for each (a2, a3) code pair, each written to its own file."""
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               "save v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"save {PROBES}"]
     for name, (a2_code, a3_code) in runs:
-        control += set_codes(a2_code, a3_code, vdd)
-        control += [f"dc temp {sweep or f'{TEMP_START} {TEMP_STOP} {TEMP_STEP}'}",
-                    f"wrdata {name}.dat v(vref) v(xglov.na) v(xglov.ne2) v(xglov.n3)"]
+        control += [f"alterparam a2code = {a2_code}", f"alterparam a3code = {a3_code}", "reset",
+                    f"dc temp {sweep or f'{TEMP_START} {TEMP_STOP} {TEMP_STEP}'}",
+                    f"wrdata {name}.dat {PROBES}"]
     return "\n".join([
         "GLOV trim sweep",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'ip' / 'glov.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.spi'}",
         f".include {ROOT / 'benches' / 'started.spi'}",
-        f"vsrc vdd 0 dc {vdd}",
-        "xglov vdd 0 vref a2_0 a2_1 a2_2 a2_3 a2_4 a3_0 a3_1 a3_2 a3_3 a3_4 glov",
-        "cload vref 0 10p",
-        *code_sources(),
+        "vsrc vsrc 0 dc {vdd}",
         ".control",
         *control,
         ".endc",
@@ -58,9 +36,9 @@ def deck(runs, vdd, sweep=None):
     ])
 
 
-def simulate(work, label, runs, vdd, sweep=None, points=None):
+def simulate(work, label, runs, sweep=None, points=None):
     path = work / f"{label}.sp"
-    path.write_text(deck(runs, vdd, sweep))
+    path.write_text(deck(runs, sweep))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, timeout=1800)
     (work / f"{label}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower() and "no error" not in result.stdout.lower():

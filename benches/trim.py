@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from glovtrim import TrimError, box_tc_ppm, fit_table, load_ladders, read_table  # noqa: E402
 from glovtrim.boxtc import tc_step_ppm, value_at  # noqa: E402
-from glovtrim.fit import vref_real_codes  # noqa: E402
+from glovtrim.fit import vref_coefficients  # noqa: E402
 from glovtrim.ladder import TOP_CODE  # noqa: E402
 from sweeps import print_figures, run_bench, simulate  # noqa: E402
 
@@ -31,22 +31,22 @@ def write_table(path, columns):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     ladders = load_ladders(LADDERS)
     a2_default, a3_default = DEFAULT_CODES
 
     # Untrimmed part and one move of each ladder
     first = simulate(work, "fit", [("default", (a2_default, a3_default)),
                                    ("a2_moved", (a2_default + STEP, a3_default)),
-                                   ("a3_moved", (a2_default, a3_default + STEP))], vdd)
+                                   ("a3_moved", (a2_default, a3_default + STEP))])
     temp = first["default"]["temp"]
     table = work / "vref_table.csv"
     write_table(table, {"temp_c": temp, "vref": first["default"]["vref"],
                         "vref_a2": first["a2_moved"]["vref"], "vref_a3": first["a3_moved"]["vref"]})
     # A die whose fit lies beyond a ladder is still measured, at that ladder's end code, and its
     # negative margin is printed, since the span rows need the figure.
-    a2_real, a3_real, _, _ = vref_real_codes(temp, first["default"]["vref"], first["a2_moved"]["vref"],
-                                             first["a3_moved"]["vref"], ladders, STEP)
+    a2, a3, _, _ = vref_coefficients(temp, first["default"]["vref"], first["a2_moved"]["vref"],
+                                     first["a3_moved"]["vref"], ladders, STEP)
+    a2_real, a3_real = ladders.a2.real_code(a2), ladders.a3.real_code(a3)
     if all(-0.5 <= real < TOP_CODE + 0.5 for real in (a2_real, a3_real)):
         trim = fit_table(read_table(table), ladders, step=STEP)
         a2_code, a3_code = trim.a2_code, trim.a3_code
@@ -64,7 +64,7 @@ def main():
     second = simulate(work, "check", [("default_again", (a2_default, a3_default)),
                                       ("trimmed", (a2_code, a3_code)),
                                       ("a2_step", (a2_code + 1 if a2_code < 31 else a2_code - 1, a3_code)),
-                                      ("a3_step", (a2_code, a3_code + 1 if a3_code < 31 else a3_code - 1))], vdd)
+                                      ("a3_step", (a2_code, a3_code + 1 if a3_code < 31 else a3_code - 1))])
     drift = numpy.max(numpy.abs(second["default_again"]["vref"] - first["default"]["vref"]))
     if drift > 1e-6:
         raise TrimError(f"the second run is not the same die: VREF moved {drift * 1e6:.1f} uV at the default codes")
@@ -88,6 +88,7 @@ def main():
     }
     if tc_pred == tc_pred:
         figures["tc_pred_ppm"] = tc_pred
+        figures["tc_pred_err_ppm"] = abs(figures["tc_ppm"] - tc_pred)
     print_figures(figures)
 
 

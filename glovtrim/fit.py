@@ -88,36 +88,44 @@ def fit_diodes(temp_c, v1, v2, v3, ladders, vref=None):
     )
 
 
-def vref_real_codes(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
-    """VREF-only path up to the codes: the real A2 and A3 codes and the two basis curves (per code)."""
-    a2_ladder, a3_ladder = ladders.a2, ladders.a3
-    for ladder in (a2_ladder, a3_ladder):
+def vref_coefficients(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
+    """VREF-only path up to the coefficients: the fitted A2 and A3 and both basis curves per unit of each.
+
+    Each measured difference is divided by the coefficient step that the ladder table gives for the
+    code move, since the ladders are linear in conductance, not in code.
+    """
+    bases = []
+    for ladder, moved in ((ladders.a2, vref_a2), (ladders.a3, vref_a3)):
         if step == 0 or not 0 <= ladder.default + step <= TOP_CODE:
             raise TrimError(
                 f"step {step} from the {ladder.name} default code {ladder.default} "
                 f"leaves the codes 0 to {TOP_CODE}"
             )
+        moved_by = ladder.value(ladder.default + step) - ladder.value(ladder.default)
+        bases.append((moved - vref) / moved_by)
 
-    a2_basis = (vref_a2 - vref) / step
-    a3_basis = (vref_a3 - vref) / step
-    (a2_offset, a3_offset), _ = flatten(vref, [a2_basis, a3_basis])
-    return a2_ladder.default + a2_offset, a3_ladder.default + a3_offset, a2_basis, a3_basis
+    (a2_offset, a3_offset), _ = flatten(vref, bases)
+    a2 = ladders.a2.value(ladders.a2.default) + a2_offset
+    a3 = ladders.a3.value(ladders.a3.default) + a3_offset
+    return float(a2), float(a3), bases[0], bases[1]
 
 
 def fit_vref(temp_c, vref, vref_a2, vref_a3, ladders, step=8):
     """VREF-only path. vref_a2 and vref_a3 have one code moved by step from its default."""
     a2_ladder, a3_ladder = ladders.a2, ladders.a3
-    a2_real, a3_real, a2_basis, a3_basis = vref_real_codes(temp_c, vref, vref_a2, vref_a3, ladders, step)
+    a2, a3, a2_basis, a3_basis = vref_coefficients(temp_c, vref, vref_a2, vref_a3, ladders, step)
+    a2_real = a2_ladder.real_code(a2)
+    a3_real = a3_ladder.real_code(a3)
     a2_code = a2_ladder.nearest_code(a2_real)
     a3_code = a3_ladder.nearest_code(a3_real)
 
     trimmed = (
         vref
-        + (a2_code - a2_ladder.default) * a2_basis
-        + (a3_code - a3_ladder.default) * a3_basis
+        + (a2_ladder.value(a2_code) - a2_ladder.value(a2_ladder.default)) * a2_basis
+        + (a3_ladder.value(a3_code) - a3_ladder.value(a3_ladder.default)) * a3_basis
     )
     return Trim(
-        a2_code, a3_code, a2_ladder.value(a2_code), a3_ladder.value(a3_code),
+        a2_code, a3_code, a2, a3,
         a2_ladder.margin_lsb(a2_real), a3_ladder.margin_lsb(a3_real),
         box_tc_ppm(temp_c, vref), box_tc_ppm(temp_c, trimmed),
     )

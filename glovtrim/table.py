@@ -10,6 +10,8 @@ from .errors import TrimError
 TEMPERATURE = "temp_c"
 MIN_POINTS = 5
 MIN_SPAN_C = 100.0
+LOWEST_C = -55.0
+HIGHEST_C = 150.0
 
 
 @dataclass
@@ -33,6 +35,12 @@ class Table:
         if len(temperatures) < MIN_POINTS:
             raise TrimError(
                 f"{self.path}: {len(temperatures)} temperature points, at least {MIN_POINTS} needed"
+            )
+        outside = [value for value in temperatures if not LOWEST_C <= value <= HIGHEST_C]
+        if outside:
+            raise TrimError(
+                f"{self.path}: temperature {outside[0]:g} in column {TEMPERATURE} lies outside "
+                f"{LOWEST_C:g} to {HIGHEST_C:g} C (a column in kelvin?)"
             )
         span = max(temperatures) - min(temperatures)
         if span < MIN_SPAN_C:

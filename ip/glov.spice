@@ -1,19 +1,28 @@
 * GLOV top level
 .subckt glov VDD VSS VREF A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
+xopen VDD VSS VREF VREF A1O A1O NB NB NE2 NE2 NE2 N3 N3
++ A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4 glov_open
+.ends glov
+
+* The wiring, with each probe point of the benches as a pair of ports that glov joins:
+* the summing amplifier's output and VREF, the core amplifier's output and the
+* transconductor's gate, and the array's side of NB, NE2 and N3 against the rest.
+.subckt glov_open VDD VSS VREF_AMP VREF A1O GM NB_ARRAY NB NE2_ARRAY NE2 NE2_LADDER N3 N3_LADDER
++ A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
 
 * Banba core
-xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O A1O ptat_core
+xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM ptat_core
 xztc VSS NA NB TAPA TAPB ztc_gen
-xarray VDD VSS PG PC NA NB NE2 N3 pnp_array
+xarray VDD VSS PG PC NA NB_ARRAY NE2_ARRAY N3 pnp_array
 
 * Summing stage
-xamp VDD VSS NBIAS TAPA INN VREF sum_amp
+xamp VDD VSS NBIAS TAPA INN VREF_AMP sum_amp
 xnet VSS INN VREF X2 G2 X3 G3 sum_net
 
 * Trim ladders
 * A3 sits in the R2 path from NE2 and A2 in the R3 path from N3, switches at the diode end.
-xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2 X3 G3 trim_ladder lunit=6.87 lcomp=12.10
-xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3 X2 G2 trim_ladder lunit=27.17 lcomp=45.94
+xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2_LADDER X3 G3 trim_ladder_a3
+xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3_LADDER X2 G2 trim_ladder_a2
 
 * Estimated wire loads
 * Metal runs between the array, the resistor field and the amplifiers, at about 0.1 fF/um.
@@ -26,4 +35,4 @@ cw_na NA VSS 30f
 cw_nb NB VSS 30f
 cw_pg PG VSS 50f
 cw_vref VREF VSS 50f
-.ends glov
+.ends glov_open

@@ -1,17 +1,22 @@
 * GLOV Banba core amplifier, reference leg, bias and start-up
 .subckt ptat_core VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM
+* Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
+* each end) beside it, since the kit's model gives only the area part.
 * A1O (A1's output) and GM (the transconductor's gate) are the two ends of one
 * wire, joined in the top level. Every loop of the core passes that wire once,
 * so the loop bench breaks the core there.
 
 * R0
 xr0 NB NE2 VSS sky130_fd_pr__res_high_po w=2.8 l=38.72 $ R1 string unit
+cr0a NB VSS 2.295f
+cr0b NE2 VSS 2.295f
 
 * reference leg
 xmr XR PG VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=16 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ copy of an M3 finger
 xcr PG PC XR VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ copy of the M3 cascode
 xmt PG GM SG VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, PG is 0.2 V at ss -40 C
 xrg SG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.69 $ degeneration halves the loop gain
+crga SG VSS 0.2233f
 
 * A1 tail and input pair
 * The pair's n-well sits on TAIL. On VDD, its gate-to-well capacitance put VDD
@@ -47,17 +52,33 @@ xp2 A1O G2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=6
 * Driven from PG directly, it closed a positive loop around the output stage
 * and cost about 35 degrees of phase margin.
 xrf1 PG RF VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
+crf1a PG VSS 55.51f
+crf1b RF VSS 55.51f
 xrf2 RF G2 VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
+crf2a RF VSS 55.51f
+crf2b G2 VSS 55.51f
 xcf VDD G2 VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 7 pF, inverted at every corner
 xrz A1O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ zero nulling
+crza A1O VSS 2.23f
+crzb OZ VSS 2.23f
 xcc OZ O1 sky130_fd_pr__cap_mim_m3_1 w=77 l=77 $ 12 pF
 
 * cascode bias
 xrb1 VDD RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
+crb1a VDD VSS 5.546f
+crb1b RB1 VSS 5.546f
 xrb2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
+crb2a RB1 VSS 5.546f
+crb2b RB2 VSS 5.546f
 xrb3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
+crb3a RB2 VSS 5.546f
+crb3b RB3 VSS 5.546f
 xrb4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
+crb4a RB3 VSS 5.546f
+crb4b RB4 VSS 5.546f
 xrb5 RB4 RB VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
+crb5a RB4 VSS 5.546f
+crb5b RB VSS 5.546f
 xcb PC PC RB VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode density at 1 uA
 xnpc PC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
 

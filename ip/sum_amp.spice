@@ -1,5 +1,7 @@
 * GLOV summing amplifier A2, folded cascode and class-A output stage
 .subckt sum_amp VDD VSS NBIAS INP INN VREF
+* Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
+* each end) beside it, since the kit's model gives only the area part.
 
 * cascode bias
 * This leg is biased straight from NBIAS so that every bias comes up without a loop.
@@ -10,6 +12,7 @@ xpcba NCAS PB0 PCBM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40
 xpcbb PCBM PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
 xncb NCAS NCAS NCASR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode density
 xrcb NCASR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ fold nodes near 0.3 V
+crcba NCASR VSS 19.92f
 
 * PMOS reference
 * The NMOS mirror is cascoded because its output conductance moves PBIAS with VDD,
@@ -18,6 +21,8 @@ xnba NMIR NBIAS NBM VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xnbb NBM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
 xnbc PCAS NCAS NMIR VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, keeps NMIR above 0.28 V
 xrpc PBIAS PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.2 V across the PMOS sources
+crpca PBIAS VSS 5.546f
+crpcb PCAS VSS 5.546f
 xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 2 uA
 
 * tail, 4 uA

@@ -96,15 +96,16 @@ def vref_steps(sweep, ladders, step):
 
 
 @pytest.mark.parametrize("step", [8, 5, -4])
-def test_vref_fit_returns_known_codes(sweep, ladders, step):
+def test_vref_fit_returns_known_codes(sweep, ladders, generator, step):
     columns = vref_steps(sweep, ladders, step)
     trim = fit_vref(
         columns["temp_c"], columns["vref"], columns["vref_a2"], columns["vref_a3"], ladders, step
     )
 
+    exact_a2, exact_a3 = generator.exact_coefficients()
     assert (trim.a2_code, trim.a3_code) == (A2_CODE, A3_CODE)
-    assert trim.a2 == ladders.a2.value(A2_CODE)
-    assert trim.a3 == ladders.a3.value(A3_CODE)
+    assert trim.a2 == pytest.approx(exact_a2, abs=1e-6)
+    assert trim.a3 == pytest.approx(exact_a3, abs=1e-6)
     assert trim.a2_margin_lsb == pytest.approx(A2_MARGIN, abs=0.01)
     assert trim.a3_margin_lsb == pytest.approx(A3_MARGIN, abs=0.01)
 
@@ -123,6 +124,62 @@ def test_vref_fit_refuses_a_step_off_the_ladder(sweep, ladders):
     columns = vref_steps(sweep, ladders, 8)
     with pytest.raises(TrimError, match="leaves the codes"):
         fit_vref(columns["temp_c"], columns["vref"], columns["vref_a2"], columns["vref_a3"], ladders, 16)
+
+
+# One-over-R ladders, as the product's: a die's coefficient can sit anywhere on them
+
+def real_ladders(cases):
+    return glovtrim.load_ladders(cases / "ladders_real.toml")
+
+
+def coefficient_at(ladder, real_code):
+    """Ladder value at a real-valued code, straight between neighbours."""
+    low = min(int(real_code), 30)
+    return ladder.value(low) + (real_code - low) * (ladder.value(low + 1) - ladder.value(low))
+
+
+def die(sweep, ladders, generator, a2_real, a3_real):
+    """VREF of a die whose flattest codes are a2_real and a3_real, as a function of the applied codes."""
+    exact_a2, exact_a3 = generator.exact_coefficients()
+    shift_a2 = exact_a2 - coefficient_at(ladders.a2, a2_real)
+    shift_a3 = exact_a3 - coefficient_at(ladders.a3, a3_real)
+
+    def vref(a2_code, a3_code):
+        a2 = ladders.a2.value(a2_code) + shift_a2
+        a3 = ladders.a3.value(a3_code) + shift_a3
+        return ladders.k * (sweep["v1"] + a2 * sweep["v_nl"] + a3 * sweep["v_ptat"])
+
+    return vref
+
+
+@pytest.mark.parametrize("a2_real, a3_real", [(1.2, 29.9), (3.3, 2.8), (30.3, 1.1), (16.0, 16.0)])
+def test_vref_fit_on_one_over_r_ladders_finds_the_nearest_code(sweep, cases, generator, a2_real, a3_real):
+    ladders = real_ladders(cases)
+    vref = die(sweep, ladders, generator, a2_real, a3_real)
+    trim = fit_vref(sweep["temp_c"], vref(16, 16), vref(24, 16), vref(16, 24), ladders)
+
+    assert (trim.a2_code, trim.a3_code) == (round(a2_real), round(a3_real))
+    assert trim.a2_margin_lsb == pytest.approx(min(a2_real, 31 - a2_real), abs=0.02)
+    assert trim.a3_margin_lsb == pytest.approx(min(a3_real, 31 - a3_real), abs=0.02)
+    measured = box_tc_ppm(sweep["temp_c"], vref(trim.a2_code, trim.a3_code))
+    assert trim.tc_pred_ppm == pytest.approx(measured, abs=1e-3)
+
+
+def test_code_steps_of_the_one_over_r_ladder_are_uneven(cases):
+    # The case above only tests the table lookup if a linear reading of the code would miss.
+    a2 = real_ladders(cases).a2
+    first_step = a2.value(1) - a2.value(0)
+    last_step = a2.value(31) - a2.value(30)
+    assert first_step / last_step == pytest.approx(((121 + 30.5) / (121 + 0.5)) ** 2, rel=1e-3)
+    assert first_step / last_step > 1.5
+
+
+@pytest.mark.parametrize("a2_real, a3_real", [(-0.8, 16.0), (16.0, 31.7)])
+def test_vref_fit_refuses_a_die_beyond_the_ladder(sweep, cases, generator, a2_real, a3_real):
+    ladders = real_ladders(cases)
+    vref = die(sweep, ladders, generator, a2_real, a3_real)
+    with pytest.raises(TrimError, match="outside the ladder"):
+        fit_vref(sweep["temp_c"], vref(16, 16), vref(24, 16), vref(16, 24), ladders)
 
 
 def test_vref_fit_refuses_a_dead_ladder(sweep, ladders):
@@ -226,6 +283,7 @@ def test_ladder_table_refusals(tmp_path, text, message):
         ("bad_too_few_points.csv", "ladders.toml", "4 temperature points, at least 5"),
         ("bad_narrow_span.csv", "ladders.toml", "span 90 C, at least 100 C"),
         ("bad_missing_column.csv", "ladders.toml", "missing v3"),
+        ("bad_kelvin_temperature.csv", "ladders.toml", "temperature 233.15 in column temp_c lies outside -55 to 150 C"),
         ("vbe_set.csv", "ladders_a2_beyond.toml", "A2 needs code 41.4"),
         ("vbe_set.csv", "ladders_no_a3.toml", "no ladder a3"),
         ("vbe_set.csv", "ladders_31_codes.toml", "ladder a3 lists 31 codes"),

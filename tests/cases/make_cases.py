@@ -31,7 +31,9 @@ after which the sum is exactly EG at every temperature.
 The ladder tables put the exact A2 at real code 18.3 and the exact A3 at real
 code 12.6, with LSBs of 0.048 and 0.026, default codes 16 and k = 0.907. A
 second table ends the A2 ladder 0.5 below the exact A2, which the fit must
-refuse. Each malformed table is the V_BE set with one fault, named in its
+refuse. A third follows the product's ladders, whose coefficient goes as one
+over the resistance in series, so its step shrinks by about a third from code
+0 to code 31; it holds the exact A2 and A3 at the default code 16. Each malformed table is the V_BE set with one fault, named in its
 second line.
 
 Running python3 tests/cases/make_cases.py rewrites every file that it owns in
@@ -65,6 +67,10 @@ DEFAULT_CODE = 16
 A2_REAL_CODE = 18.3
 A3_REAL_CODE = 12.6
 A2_BEYOND = 0.5
+
+# One-over-R ladders: coefficient = weight / (fixed + code), in units of one step
+A2_FIXED_STEPS = 121.0
+A3_FIXED_STEPS = 303.0
 
 HERE = Path(__file__).resolve().parent
 SOURCE = "tests/cases/make_cases.py"
@@ -128,6 +134,11 @@ def ladder_values(value_at_code0, lsb):
     return [round(value_at_code0 + lsb * code, 9) for code in range(32)]
 
 
+def real_ladder_values(value_at_default, fixed_steps):
+    weight = value_at_default * (fixed_steps + DEFAULT_CODE)
+    return [round(weight / (fixed_steps + code), 9) for code in range(32)]
+
+
 def ladder_text(what, ladders):
     text = header(what) + f"k = {K_SCALE}\n"
     for name, (default, values) in ladders.items():
@@ -166,6 +177,11 @@ def cases():
             f"A2 ladder ends {A2_BEYOND} below the exact A2",
             {"a2": (DEFAULT_CODE, a2_short), "a3": (DEFAULT_CODE, a3_values)},
         ),
+        "ladders_real.toml": ladder_text(
+            "one-over-R ladders, A2 and A3 exact at the default codes",
+            {"a2": (DEFAULT_CODE, real_ladder_values(a2, A2_FIXED_STEPS)),
+             "a3": (DEFAULT_CODE, real_ladder_values(a3, A3_FIXED_STEPS))},
+        ),
         "ladders_no_a3.toml": ladder_text(
             "no A3 ladder", {"a2": (DEFAULT_CODE, a2_values)}
         ),
@@ -196,6 +212,10 @@ def cases():
         ),
         "bad_narrow_span.csv": csv_text(
             "temperatures from 0 to 90 C", names, narrow
+        ),
+        "bad_kelvin_temperature.csv": csv_text(
+            "temperatures in kelvin under temp_c",
+            names, [[f"{float(row[0]) + KELVIN:g}"] + row[1:] for row in rows],
         ),
         "bad_missing_column.csv": csv_text(
             "no v3 column", names[:3], [row[:3] for row in rows]
