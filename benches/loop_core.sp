@@ -1,4 +1,4 @@
-GLOV core loop phase margin, probed between A1 and the transconductor
+GLOV core loop phase margin, probed between the core amplifier and the transconductor
 .include probed.spi
 .include started.spi
 vsrc vsrc 0 dc {vdd}

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read against the specification before any circuit was drawn, and each fault below was worked by hand from
-the kit's model parameters. A second reading of the plan added the cases R1 to R4. The status column says what has been
+the kit's model parameters. A second reading of the plan added DR11 to DR14, and a later change of the core's ports DR15. The status column says what has been
 run so far. "Open" means that the covering run exists but the case is not closed at every corner yet, and the pending
 list says why.
 
@@ -29,7 +29,7 @@ list says why.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
      - margin met at every corner (75.9 degrees at worst); start-up at slow_cold, 125 C open
    * - DR3
-     - A flat error survives the TC trim. A1 offset, A2 offset times a noise gain of 23 and resistor ratios leave the
+     - A flat error survives the TC trim. The core amplifier's offset, the summing amplifier's offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
      - high
      - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
@@ -63,14 +63,14 @@ list says why.
        showed 0.65 to 1.4 mV of VREF from leakage at 125 C while the well sat on the diode end (design notes).
      - fixed
    * - DR7
-     - A start-up that releases on branch current lets go inside the dead band, where A1 sees only its offset.
+     - A start-up that releases on branch current lets go inside the dead band, where the core amplifier sees only its offset.
      - high
      - The start-up compares the two ends of R0 and holds on until the diodes carry current.
      - ``startup`` at both temperature ends of every corner, and the planted fault that cuts the start-up branch.
-       The runs with A1's offset forced to three sigma were block runs of the core and are not kept.
+       The runs with the core amplifier's offset forced to three sigma were block runs of the core and are not kept.
      - open at slow_cold, 125 C
    * - DR8
-     - A fit on V1 to V3 alone is blind to A2's gain loss over temperature, the weights' TC and switch leakage.
+     - A fit on V1 to V3 alone is blind to the summing amplifier's gain loss over temperature, the weights' TC and switch leakage.
      - medium
      - The trim bench fits on VREF itself, with basis curves measured by moving each ladder.
      - ``trim`` prints tc_pred_ppm beside the measured tc_ppm.
@@ -79,7 +79,7 @@ list says why.
      - 45 dB of DC rejection is 2.02 mV over 0.36 V, and the diode nodes' unequal impedances turn mirror ripple into
        VREF ripple at 10 kHz.
      - high
-     - PG and PC are referenced to VDD (A1 drives an NMOS transconductor into a diode-connected PMOS leg).
+     - PG and PC are referenced to VDD (the core amplifier drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
      - line met (0.36 mV at worst); supply rejection open at 29.7 dB (design notes)
    * - DR10
@@ -91,21 +91,21 @@ list says why.
      - ``branch`` bench (branch current over temperature, every corner, 77 ppm/C box at tt), ``trim`` at tt printing
        the margins.
      - ladder centres fixed; the R1/R0 sweep for the wide units is open
-   * - R1
+   * - DR11
      - A real die has no pins on V1, V2 and V3, so a fit that needs them cannot trim it.
      - high
      - The fit works from VREF alone, with each ladder moved by 8 codes to measure its basis curve. The trim bench uses
        the same path.
      - ``trim`` bench, fit tests of the VREF-only path.
      - fixed
-   * - R2
+   * - DR12
      - A start-up bench that takes its final value from its own transient passes a core that rests at a wrong level.
      - high
      - The final value comes from a DC solution of the started circuit, which must lie within 0.1 V of 1.000 V, else
        the bench settles against 1.000 V.
      - ``startup`` bench.
      - fixed
-   * - R3
+   * - DR13
      - 10 fF from VDD to INN, behind Rf at 10 kHz, takes the whole 40 dB of supply rejection.
      - high
      - No switch or driver touches INN, the switches sit at the diode ends, and both amplifiers' input pairs have
@@ -113,17 +113,17 @@ list says why.
      - ``psrr`` at every corner, at the default codes and with every switch closed (the worse is printed). The
        extracted core is not built yet, so the layout budget is on the pending list.
      - open
-   * - R4
+   * - DR14
      - A step measured only at the trimmed codes passes a ladder whose large segment is wrong.
      - high
      - Every code of both ladders is simulated at every corner.
      - ``codes`` bench, row ``lsb_every_code`` (``make ladder-codes`` records one corner).
      - fixed
-   * - C1
-     - A later change of the core's ports. A loop bench that breaks the core at PG misses the local loop through A1's
-       output stage, so no margin can be read there.
+   * - DR15
+     - A later change of the core's ports. A loop bench that breaks the core at PG misses the local loop through the core
+       amplifier's output stage, so no margin can be read there.
      - medium
-     - The core brings A1's output and the transconductor's gate out as two ports (A1O and GM), joined in the top
+     - The core brings the core amplifier's output and the transconductor's gate out as two ports (A1O and GM), joined in the top
        level, and the loop bench breaks that wire.
      - ``loop_core`` at every corner.
      - fixed
