@@ -12,9 +12,9 @@ all: network gds
 include layout.mk
 
 # Generated netlists
-network: ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml
+network: ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml ip/fringe.spice
 
-ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml: scripts/gen_network.py
+ip/sum_net.spice ip/trim_ladder_a2.spice ip/trim_ladder_a3.spice ip/ladders.toml ip/fringe.spice: scripts/gen_network.py
 	$(PYTHON) scripts/gen_network.py
 
 # Trim fit tests

@@ -24,6 +24,9 @@ xnet VSS INN VREF X2 G2 X3 G3 sum_net
 xlad3 VDD VSS A3_0 A3_1 A3_2 A3_3 A3_4 NE2_LADDER X3 G3 trim_ladder_a3
 xlad2 VDD VSS A2_0 A2_1 A2_2 A2_3 A2_4 N3_LADDER X2 G2 trim_ladder_a2
 
+* Resistor fringe of the generated cells
+.include fringe.spice
+
 * Estimated wire loads
 * Metal runs between the array, the resistor field and the amplifiers, at about 0.1 fF/um.
 cw_inn INN VSS 60f

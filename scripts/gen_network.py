@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Types out the summing network and the trim ladder of GLOV as SPICE subcircuits.
+"""Types out the summing network and the two trim ladders of GLOV as SPICE subcircuits.
 
-Both blocks are long runs of identical res_high_po units, so we keep their values here
-and let this script write ip/sum_net.spice and ip/trim_ladder.spice.
+These blocks are long runs of identical res_high_po units, so we keep their values here and
+let this script write ip/sum_net.spice, ip/trim_ladder_a2.spice, ip/trim_ladder_a3.spice,
+their fringe estimate ip/fringe.spice and the ladder table ip/ladders.toml.
 """
 
 import argparse
@@ -46,23 +47,37 @@ def length_for(kilohms):
     return (kilohms - HEAD_KOHM) / SLOPE_KOHM_PER_UM
 
 
-def fringe(name, top, bottom, length):
-    """Perimeter capacitance estimate of one unit, half at each end."""
+# Where each generated cell sits in glov_open, and the net that each of its ports meets there
+PLACES = {
+    "sum_net": ("xnet", {"VSS": "VSS", "INN": "INN", "VREF": "VREF", "X2": "X2", "G2": "G2", "X3": "X3", "G3": "G3"}),
+    "trim_ladder_a3": ("xlad3", {"VSS": "VSS", "MA": "NE2_LADDER", "MB": "X3", "GA": "G3"}),
+    "trim_ladder_a2": ("xlad2", {"VSS": "VSS", "MA": "N3_LADDER", "MB": "X2", "GA": "G2"}),
+}
+FRINGE = {cell: [] for cell in PLACES}
+
+
+def fringe(cell, name, top, bottom, length):
+    """Perimeter capacitance estimate of one unit, half at each end, as seen from glov_open."""
+    instance, ports = PLACES[cell]
     half = f"{FRINGE_AF_PER_UM * (length + WIDTH_UM) / 1000:.4g}f"
-    return [f"c{name}a {top} VSS {half}", f"c{name}b {bottom} VSS {half}"]
+    for end, node in (("a", top), ("b", bottom)):
+        if node == "VSS":
+            continue
+        FRINGE[cell].append(f"c{instance}_{name}{end} {ports.get(node, instance + '.' + node)} VSS {half}")
 
 
-def unit(name, top, bottom, length, reason=None):
-    """One res_high_po unit with its fringe estimate."""
+def unit(cell, name, top, bottom, length, reason=None):
+    """One res_high_po unit, its fringe estimate kept apart for ip/fringe.spice."""
+    fringe(cell, name, top, bottom, length)
     line = f"x{name} {top} {bottom} VSS sky130_fd_pr__res_high_po w={WIDTH_UM} l={length:g}"
-    return [line + (f"  $ {reason}" if reason else "")] + fringe(name, top, bottom, length)
+    return [line + (f"  $ {reason}" if reason else "")]
 
 
 def finger(width):
     return f"ad={0.29 * width:.3g} as={0.29 * width:.3g} pd={2 * (width + 0.29):.3g} ps={2 * (width + 0.29):.3g}"
 
 
-def string(prefix, start, end, megohms, reason):
+def string(cell, prefix, start, end, megohms, reason):
     """A run of main units with one shorter trim piece, from start to end."""
     total = megohms * 1000.0
     unit_kohm = kohm(UNIT_LENGTH_UM)
@@ -74,8 +89,8 @@ def string(prefix, start, end, megohms, reason):
     lines = []
     nodes = [start] + [f"{prefix}_{index}" for index in range(1, count + 1)] + [end]
     for index in range(count):
-        lines += unit(f"{prefix}{index}", nodes[index], nodes[index + 1], UNIT_LENGTH_UM, reason)
-    lines += unit(f"{prefix}{count}", nodes[count], nodes[count + 1], round(length_for(rest), 2),
+        lines += unit(cell, f"{prefix}{index}", nodes[index], nodes[index + 1], UNIT_LENGTH_UM, reason)
+    lines += unit(cell, f"{prefix}{count}", nodes[count], nodes[count + 1], round(length_for(rest), 2),
                   f"rest of {megohms:.3f} MOhm")
     return lines
 
@@ -93,22 +108,22 @@ def sum_net():
         ".subckt sum_net VSS INN VREF X2 G2 X3 G3",
         "",
         "* Rf, gain to VREF",
-        *string("rf", "VREF", "INN", RF, "0.5 MOhm unit, ratio match"),
+        *string("sum_net", "rf", "VREF", "INN", RF, "0.5 MOhm unit, ratio match"),
         "",
         "* R2, V_PTAT weight above the A3 ladder",
-        *string("r2", "X3", "INN", r2_fixed, "0.5 MOhm unit, ratio match"),
+        *string("sum_net", "r2", "X3", "INN", r2_fixed, "0.5 MOhm unit, ratio match"),
         "",
         "* R3, V_NL weight above the A2 ladder",
-        *string("r3", "X2", "INN", r3_fixed, "0.5 MOhm unit, ratio match"),
+        *string("sum_net", "r3", "X2", "INN", r3_fixed, "0.5 MOhm unit, ratio match"),
         "",
         "* Rg copies of R2 and R3",
         "* Each copy is R2 or R3 scaled by beta/(1 - beta), so a code step moves w1 with w2 or w3",
         "* and k = beta (1 + Rf/Rg) never moves.",
-        *string("g3", "INN", "G3", r2_fixed / comp, f"R2 times {BETA / (1 - BETA):.3g}"),
-        *string("g2", "INN", "G2", r3_fixed / comp, f"R3 times {BETA / (1 - BETA):.3g}"),
+        *string("sum_net", "g3", "INN", "G3", r2_fixed / comp, f"R2 times {BETA / (1 - BETA):.3g}"),
+        *string("sum_net", "g2", "INN", "G2", r3_fixed / comp, f"R3 times {BETA / (1 - BETA):.3g}"),
         "",
         "* Rg, sets k",
-        *string("rg", "INN", "VSS", rg_fixed, "0.5 MOhm unit, ratio match"),
+        *string("sum_net", "rg", "INN", "VSS", rg_fixed, "0.5 MOhm unit, ratio match"),
         "",
         "* Lead capacitor across Rf",
         f"xcf VREF INN sky130_fd_pr__cap_mim_m3_1 w={CF_SIDE_UM:g} l={CF_SIDE_UM:g}  $ cancels the input-pair pole at INN",
@@ -139,11 +154,11 @@ def trim_ladder(name, step_kohm):
         out.append(f"* bit {msb_first}, {weight} units")
         inner = [top] + [f"m{msb_first}_{index}" for index in range(1, weight)] + [bottom]
         for index in range(weight):
-            out += unit(f"m{msb_first}_{index}", inner[index], inner[index + 1], main_length,
+            out += unit(f"trim_ladder_{name}", f"m{msb_first}_{index}", inner[index], inner[index + 1], main_length,
                         f"{step_kohm:g} kOhm step" if index == 0 else None)
         inner = [ctop] + [f"c{msb_first}_{index}" for index in range(1, weight)] + [cbottom]
         for index in range(weight):
-            out += unit(f"c{msb_first}_{index}", inner[index], inner[index + 1], copy_length,
+            out += unit(f"trim_ladder_{name}", f"c{msb_first}_{index}", inner[index], inner[index + 1], copy_length,
                         f"step times {BETA / (1 - BETA):.3g}" if index == 0 else None)
         out.append(f"xs{msb_first} {top} en{msb_first} {bottom} MB sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 "
                    f"{finger(24)}  $ 0.25 kOhm at 0.84 V, ss -40 C")
@@ -187,12 +202,28 @@ def ladders_toml():
     return "\n".join(out)
 
 
+def fringe_file():
+    """The fringe of every generated unit, for glov_open to include.
+
+    The estimate lives outside the cells, since LVS refuses ideal capacitors in a drawn cell.
+    Inner nets are named through the instance (xnet.rf_1), so the layout labels each of them
+    with its schematic name, and the extracted cells keep those names.
+    """
+    out = ["* GLOV resistor fringe estimate of the generated cells, included inside glov_open",
+           "* Generated by scripts/gen_network.py; edit the script, not this file.",
+           f"* Magic's perimeter figure for poly over field, {FRINGE_AF_PER_UM:g} aF per um of edge, half at each end of a unit.", ""]
+    for cell, lines in FRINGE.items():
+        out += [f"* {cell}", *lines, ""]
+    return "\n".join(out)
+
+
 def main():
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args()
     (ROOT / "ip" / "sum_net.spice").write_text(sum_net())
     for name, step in (("a3", A3_STEP_KOHM), ("a2", A2_STEP_KOHM)):
         (ROOT / "ip" / f"trim_ladder_{name}.spice").write_text(trim_ladder(name, step))
     (ROOT / "ip" / "ladders.toml").write_text(ladders_toml())
+    (ROOT / "ip" / "fringe.spice").write_text(fringe_file())
 
 
 if __name__ == "__main__":
