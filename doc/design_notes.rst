@@ -8,8 +8,8 @@ them. A block run is a scratch deck of one block at one corner, kept out of the 
 Summing amplifier in triode at ff, 125 C
 ----------------------------------------
 
-The first A2 was a plain two-stage Miller amplifier with an NMOS mirror load. In block runs at ff, 125 C a device
-of its first stage left saturation, and the gain fell below the 90 dB of the budget. A2 is now a folded cascode first stage with a class-A output stage,
+The first summing amplifier was a plain two-stage Miller amplifier with an NMOS mirror load. In block runs at ff, 125 C a device
+of its first stage left saturation, and the gain fell below the 90 dB of the budget. It is now a folded cascode first stage with a class-A output stage,
 compensated from the folding node to VREF (7.2 pF). It is still a two-stage Miller amplifier with a PMOS input pair.
 Block runs gave 116 to 119 dB of gain and 83 to 90 degrees of phase margin with the real network and 10 pF.
 
@@ -41,10 +41,10 @@ res_xhigh_po in the core
 The G2 filter in the core first used two 1 MOhm ``res_xhigh_po`` resistors to save area. The line bench at 125 C then
 found a false operating point near 1e179 V. Both are now ``res_high_po`` (l = 1004 um each).
 
-Positive loop through the A1 output stage
------------------------------------------
+Positive loop through the core amplifier's output stage
+-------------------------------------------------------
 
-A1's second-stage load first took its gate from PG directly. That closed a positive loop around the output stage
+The core amplifier's second-stage load first took its gate from PG directly. That closed a positive loop around the output stage
 and cost about 35 degrees of the core loop's margin in block runs. The load's gate now sees PG through a 10 kHz
 low-pass (2 MOhm and a 7 pF MOS capacitor to VDD). A switch bypasses the filter while the start-up is active, since
 the filter would otherwise hold the output stage off for tens of microseconds.
@@ -52,10 +52,10 @@ the filter would otherwise hold the output stage off for tens of microseconds.
 Core loop probe
 ---------------
 
-The first core loop bench broke the loop at PG, between the core and the mirror legs. The local loop through A1's
-output stage does not pass that point, and the return ratio there had a DC gain of only 51 and a phase that rose
+The first core loop bench broke the loop at PG, between the core and the mirror legs. The local loop through the core
+amplifier's output stage does not pass that point, and the return ratio there had a DC gain of only 51 and a phase that rose
 through 200 degrees near 5 kHz, so no margin could be read from it (bench run ``loop_core`` at tt gave 413 degrees).
-The core now brings A1's output (A1O) and the transconductor's gate (GM) out as two ports, joined in the top level,
+The core now brings the core amplifier's output (A1O) and the transconductor's gate (GM) out as two ports, joined in the top level,
 and the bench breaks that wire, which every loop of the core passes once. Bench run ``loop_core`` at tt then gave
 64.4 degrees.
 
@@ -64,7 +64,7 @@ Ladder centres
 
 The ladders were first centred on the hand fit (A3 = 8.23, k = 0.907). The trim bench at tt fitted A3 = 7.97 and
 picked A3 code 25 of 31, with VREF(27 C) 2.5 mV low after trim. Each later change to the switches, the R1 strings or
-A1 moved the fit again, so the centres were taken once more from the trim bench at tt on the final circuit: R2 is
+the core amplifier moved the fit again, so the centres were taken once more from the trim bench at tt on the final circuit: R2 is
 2.4836 MOhm and R3 3.8233 MOhm at the middle code, and k is 0.8997. The trim bench at tt then picks A2 code 17 and
 A3 code 15.
 
@@ -108,39 +108,39 @@ fell to 8.6 mV and every fit stayed inside both ladders.
 Supply rejection at 10 kHz
 --------------------------
 
-The psrr bench first gave 17.8 dB at tt against the specification's 40 dB. The ripple entered through A1's input
-pair. With its n-well on VDD, the gate-to-well capacitance of the 4 x 55/20 devices on each side put about -44 dB of
-VDD on TAPA and TAPB, and A2, which takes TAPA as its non-inverting input, returned it at VREF times its noise gain.
+The psrr bench first gave 17.8 dB at tt against the specification's 40 dB. The ripple entered through the core
+amplifier's input pair. With its n-well on VDD, the gate-to-well capacitance of the 4 x 55/20 devices on each side put about -44 dB of
+VDD on TAPA and TAPB, and the summing amplifier, which takes TAPA as its non-inverting input, returned it at VREF times its noise gain.
 Three attempts to move the wells were made in scratch copies at tt:
 
 1. Wells on TAIL. VREF ripple fell to -36.8 dB, but the pair lost its body effect and with it the headroom above its
-   NMOS load. At tt, 125 C the pair's drains sat 43 mV below TAIL and A1 had 4.6 mV of systematic offset.
-2. As 1, with the A1 load and second stage in nfet_01v8_lvt. The offset at ff, 125 C, 1.62 V was still 1.8 mV.
+   NMOS load. At tt, 125 C the pair's drains sat 43 mV below TAIL and the core amplifier had 4.6 mV of systematic offset.
+2. As 1, with the core amplifier's load and second stage in nfet_01v8_lvt. The offset at ff, 125 C, 1.62 V was still 1.8 mV.
 3. As 1, with the pair in pfet_01v8. Its VSG of 1.09 V at -40 C pushed the tail source into triode at 1.62 V.
 
 The psrr bench measures at the default codes and with every ladder switch closed, and prints the worse. The core
 now has the wells on TAIL with loads of 64/10 in place of 16/40, at the same area. Their lower VGS leaves the
-pair 0.15 V of drain voltage at ff, 125 C, and A1's systematic offset is at most 0.1 mV over the corners. The
+pair 0.15 V of drain voltage at ff, 125 C, and the core amplifier's systematic offset is at most 0.1 mV over the corners. The
 supply rejection rose to 29.7 to 32.5 dB over the corners, and the row stays on the pending list. In scratch runs at
-fast_hot, holding the ladder switches' gates still gave 34.6 dB, and holding A2's bias (NBIAS) still as well gave
+fast_hot, holding the ladder switches' gates still gave 34.6 dB, and holding the summing amplifier's bias (NBIAS) still as well gave
 57 dB. The closed switches' gates sit at VDD and couple into the upper nodes of the A2 ladder, and NBIAS follows
-PG's small error in tracking VDD. Both fixes are filters, and each needs a start-up bypass so that the codes and A2's
-bias are in place within the start-up time.
+PG's small error in tracking VDD. Both fixes are filters, and each needs a start-up bypass so that the codes and the summing
+amplifier's bias are in place within the start-up time.
 
 Start-up at slow_cold, 125 C
 ----------------------------
 
 The startup bench at slow_cold, 125 C gives 111 us against the specification's 100 us. The other five cases take
 55 to 98 us. A transient with the inner nodes saved shows the sequence. The core starts near 15 us, but its current
-overshoots when the start-up releases (PG falls to 0.26 V against 0.42 V final). The A1 load's gate G2 follows PG
-only through its 10 kHz filter, so while A1 slews, the local loop through the load drives the current further up.
-The core then falls back with A1 out of regulation, the comparator kicks it a second time near 28 us, and it settles
-near 45 us. A2 follows TAPA through all of this, so VREF swings from rail to rail and needs until about 80 us to
-recover. G2 then settles to PG with the filter's time constant, and the A1 offset that this leaves meanwhile is a 2 %
+overshoots when the start-up releases (PG falls to 0.26 V against 0.42 V final). The core amplifier's load gate G2 follows PG
+only through its 10 kHz filter, so while the core amplifier slews, the local loop through the load drives the current further up.
+The core then falls back with the core amplifier out of regulation, the comparator kicks it a second time near 28 us, and it settles
+near 45 us. The summing amplifier follows TAPA through all of this, so VREF swings from rail to rail and needs until about 80 us to
+recover. G2 then settles to PG with the filter's time constant, and the core amplifier's offset that this leaves meanwhile is a 2 %
 overshoot on VREF that decays until about 110 us.
 
-Scratch runs of the startup bench at the three corners, with the first A1, tried a PG kick four times weaker
+Scratch runs of the startup bench at the three corners, with the first core amplifier, tried a PG kick four times weaker
 (135 us at slow_cold, 125 C), four and ten times stronger (111 and 118 us), the filter at half and a quarter of its
 resistance (107 and 89 us, but the core loop's margin fell to 54 and 30 degrees at fast_hot), and a bypass of the
-filter held on for 20 us after the release (no operating point at slow_cold). The fix belongs in the A1 load's bias, so that the core has no slow
+filter held on for 20 us after the release (no operating point at slow_cold). The fix belongs in the bias of the core amplifier's load, so that the core has no slow
 local loop, and is not made yet.

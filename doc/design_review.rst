@@ -127,3 +127,73 @@ list says why.
        level, and the loop bench breaks that wire.
      - ``loop_core`` at every corner.
      - fixed
+   * - DR16
+     - Resistor bodies carry about four times the capacitance that the kit's model gives them, and neither the model
+       nor Magic's extraction gives the fringe. With it, start-up took 147 to 191 us and the summing loop's margin
+       fell to 50.8 degrees at fast_hot.
+     - high
+     - The network generator writes Magic's perimeter figure for poly (55.27 aF/um an edge, half at each end) for every
+       unit it writes, into ip/fringe.spice at the top level, since a drawn cell may hold no ideal capacitor. The
+       hand-written strings carry it beside each unit.
+     - ``startup`` and ``loop_sum`` at every corner and crossing, with the estimate in every run.
+     - open
+   * - DR17
+     - The core amplifier's pair has 71 mV across it at fs, 1.62 V, 125 C. VREF droops 4.6 mV from 80 to 125 C and
+       the trimmed TC is 34 ppm/C.
+     - high
+     - Not yet mended; the pending list says what stays open.
+     - ``trim``, ``codes``, ``startup`` and ``psrr`` at fs and sf at 1.62 V (``make crossings``).
+     - open
+   * - DR18
+     - At slow_cold, 125 C start-up overshoots to 1.28 V, collapses at 30 us and needs a second kick.
+     - high
+     - Not yet mended; the pending list says what stays open.
+     - ``startup`` at both temperature ends of every corner and crossing, rows ``startup_once`` and ``startup_mc``
+       (20 samples at tt), the aims ``startup_aim`` and ``startup_overshoot``.
+     - open
+   * - DR19
+     - The VREF-only fit treats the 1/R ladders as linear in code. A die at A2 code 3 got code 1, one at code 1 was
+       refused, and a sample trimmed to A2 code 9 was predicted at 0.34 ppm/C and measured 6.36 ppm/C.
+     - high
+     - Each basis curve is divided by the coefficient step that the ladder table gives for the codes moved, the fit
+       works in A2 and A3, and the codes are the table's nearest. A table with temperatures outside -55 to 150 C is
+       refused.
+     - Fit tests on a table with the real 1/R steps (dies at codes 1, 3 and 30, a margin that must be refused, a
+       column in kelvin). Rows ``tc_prediction`` and ``tc_prediction_mc`` (measured against predicted TC, 1 ppm/C).
+     - open
+   * - DR20
+     - The level spreads more after trim (sigma 12.1 mV, 11.5 mV on a second seed) than before (8.6 mV).
+     - high
+     - Not yet mended; the pending list says what stays open.
+     - ``trim`` on 20 samples of two seeds (row ``vref_trim_mc`` and ``make level``), and the level budget in the
+       design notes.
+     - open
+   * - DR21
+     - The ladders' spans were judged against mismatch at tt only, and one sample of a second seed needed A3 code 29.
+     - medium
+     - Not yet mended; the pending list says what stays open.
+     - Rows ``a2_span_mc_corners`` and ``a3_span_mc_corners`` (20 samples at slow_cold and fast_hot), and
+       ``lsb_every_code`` at every corner.
+     - open
+   * - DR22
+     - The ladder wells' junctions, left out of the netlist, leak into INN at 125 C and move VREF by 0.2 to 1.0 mV.
+     - medium
+     - Not yet mended; the pending list says what stays open.
+     - ``trim`` and ``codes`` at fast_hot with the junctions.
+     - open
+   * - DR23
+     - Supply ripple enters inside the summing loop and rises 20 dB a decade from 300 Hz.
+     - high
+     - Not yet mended; the pending list says what stays open.
+     - ``psrr`` at every corner and crossing at the default codes, with every switch closed and at the worst code,
+       which one run over all codes at tt found (doc/records/psrr_codes_tt.txt).
+     - open
+   * - DR24
+     - The top level was wired in four places, and ``make signoff`` stopped at the first configuration that failed.
+     - medium
+     - ip/glov.spice wires the top level once (``glov`` around ``glov_open``, whose port pairs are the benches' probe
+       points), benches/fixture.spi and benches/probed.spi include it with the one supply feed of benches/feed.spi,
+       and the trim sweeps include the fixture. The generator writes both ladders' lengths. ``make test`` runs every
+       configuration in signoff/ and fails at the end if any failed.
+     - CI with two configurations (glov and core).
+     - fixed
