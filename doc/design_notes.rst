@@ -144,3 +144,78 @@ Scratch runs of the startup bench at the three corners, with the first core ampl
 resistance (107 and 89 us, but the core loop's margin fell to 54 and 30 degrees at fast_hot), and a bypass of the
 filter held on for 20 us after the release (no operating point at slow_cold). The fix belongs in the bias of the core amplifier's load, so that the core has no slow
 local loop, and is not made yet.
+
+Fringe capacitance of the resistor bodies
+-----------------------------------------
+
+Neither the kit's res_high_po model nor Magic's extraction gives a resistor body its fringe capacitance. For a
+0.35 um unit that fringe is about three times the area capacitance that the model does give. Added as Magic's
+perimeter figure for poly over field (55.27 aF/um an edge), it took start-up from under 100 us to 147 to 191 us at
+the three corners and cost the summing loop 25 degrees at fast_hot. We now carry the estimate in every run. The
+generator writes it for every unit of the summing network and both ladders into ip/fringe.spice, half of each unit's
+figure at each end, and glov_open includes that file. It sits at the top level with hierarchical node names because a
+drawn cell is compared against its layout and may hold no capacitor that the layout lacks. The hand-written strings of
+the core and the R1 strings carry the estimate beside each unit. A test checks that every generated unit has its
+pair of capacitors and that every node they name exists.
+
+Trim fit on the 1/R ladders
+---------------------------
+
+The first VREF-only fit read the two basis curves as a change of VREF per code and rounded the fitted offset. The
+ladders are linear in conductance, so the coefficient step of one code falls by a factor of 1.9 from code 0 to
+code 31. A die whose best A2 code was 3 got code 1, and one at code 1 was refused as off the ladder. On a second seed a
+sample trimmed to A2 code 9 was predicted at 0.34 ppm/C and measured 6.36 ppm/C. The fit now divides each measured
+difference by the coefficient step that the ladder table gives for the move, solves for A2 and A3 themselves and
+takes the nearest code from the table. Its tests use a table with the real 1/R steps and dies at codes 1, 3 and 30,
+and a die beyond either end is refused. A table whose temperatures lie outside -55 to 150 C is refused too, since a
+column in kelvin would otherwise give a fit of nonsense.
+
+One top-level wiring
+--------------------
+
+The top level was first wired in four places: the top cell, the probed copy for the loop benches and two copies in the
+trim sweeps. A change in one of them did not reach the others. ip/glov.spice now wires it once. ``glov`` wraps
+``glov_open``, whose port pairs (A1O and GM, INN and its feed) are the probe points. benches/fixture.spi includes
+it with the one supply feed of benches/feed.spi, benches/probed.spi opens the loops, and the trim and codes sweeps
+include the fixture. The generator writes both ladders' lengths into the ladder table, so no default is left behind.
+
+Drawn core
+----------
+
+The layout script draws the four cells of the core, one GDS a cell, from the generated netlists, so a new unit count
+in the network generator reaches the drawing without an edit. The PNP array uses the kit's fixed PNP cell. Every
+resistor unit, MOS device and the lead capacitor comes from Magic's own device generators, which the script runs
+once for each size and places with KLayout's Python module. The script routes with straight metal runs only.
+
+The summing network is one row of 153 res_high_po units at the generator's pitch of 0.83 um, with two dummies at
+each end tied to VSS. Each of Rf, R2, R3, Rg and the two copies is spread evenly over the whole row, so that a
+gradient along the row moves every string alike. The centroid of every string lies within 4 um of the centre of the
+127 um row, and the short rest units move it most. A string runs up one unit and down the next, and its joints sit on
+metal2 tracks under and over the row. Every string is turned so that its INN end lands under the row, where INN
+runs to the lead capacitor at the left end, far from the ladders. Cf is the kit's MIM device (cap_mim_m3_1, 14.1 um
+square), so it is drawn and compared like the resistors. VREF takes its top plate and INN its bottom plate, the
+order of the netlist. The extraction gives 19 fF from INN to VREF beside the device, which adds to Cf, and 24 fF
+from INN to VSS. With the drawn core extracted, loop_sum bench runs at tt, slow_cold and fast_hot give 63.2, 74.9 and
+53.8 degrees, against 59.8, 70.8 and 50.8 on the schematic.
+
+Each ladder has its main and copy strings in two rows of equal units with their dummies, and the switches and
+drivers in a row of devices beside them. The five switches share one deep n-well, whose n-well ring is tied to MA,
+and their guard rings tie the isolated p-well to MB. Drains, sources and well ties rise to the tracks under the
+resistor rows, and the gates drop to a second channel under the devices, where the code pins come in. Every track
+carries the label of its net, so the extracted cells keep the schematic's inner names and the fringe estimate lands
+on the nodes that it was written for.
+
+The extraction gives the deep n-well no device, and the netlist leaves the well's junctions out, so neither LVS nor a
+simulation sees which net the ring is tied to. A scratch copy with the ring on MB passed LVS. The ring's net is
+therefore set in one place in the script and named there.
+
+A second planted fault swaps the code pins of bits 3 and 4 of the A2 ladder in the drawing, which LVS must catch.
+``signoff run signoff/core.toml`` gives all four cells DRC clean and LVS matched, catches both planted faults, and
+gives 1.42, 1.46 and 1.37 % of draw at tt, slow_cold and fast_hot on the extracted core. The coupling bench drives
+each ladder's supply in turn over all 32 codes, with a high code pin following the supply, and holds INN at its
+working level. It takes the capacitance from the imaginary part of INN's current at 100 MHz, above the corners of the
+ladder nodes, so that only the capacitance between the wires counts. Both ladders at their worst codes give
+0.013 fF at every corner. In a scratch copy of the tt run, 2 fF added from INN to a ladder's supply read 2.006 fF,
+and 1 fF added from INN to the gate line of bit 4 read 0.998 fF. At 10 kHz the same current gives 26 fF (25 fF on the schematic). That part flows through the
+switches' gate capacitance and the ladder resistors, the path of the supply rejection notes above, and the layout
+cannot remove it.
