@@ -109,41 +109,66 @@ Supply rejection at 10 kHz
 --------------------------
 
 The psrr bench first gave 17.8 dB at tt against the specification's 40 dB. The ripple entered through the core
-amplifier's input pair. With its n-well on VDD, the gate-to-well capacitance of the 4 x 55/20 devices on each side put about -44 dB of
-VDD on TAPA and TAPB, and the summing amplifier, which takes TAPA as its non-inverting input, returned it at VREF times its noise gain.
-Three attempts to move the wells were made in scratch copies at tt:
+amplifier's input pair, whose n-well sat on VDD, and its gate-to-well capacitance put about -44 dB of VDD on TAPA
+and TAPB. The pair's wells now sit on TAIL, with loads of 64/10 that leave the pair 0.15 V of drain voltage at ff,
+125 C. Two other ways of moving the wells were tried first and dropped, since they cost the core amplifier its
+headroom or up to 4.6 mV of systematic offset. That left 29.7 to 32.5 dB over the corners.
 
-1. Wells on TAIL. VREF ripple fell to -36.8 dB, but the pair lost its body effect and with it the headroom above its
-   NMOS load. At tt, 125 C the pair's drains sat 43 mV below TAIL and the core amplifier had 4.6 mV of systematic offset.
-2. As 1, with the core amplifier's load and second stage in nfet_01v8_lvt. The offset at ff, 125 C, 1.62 V was still 1.8 mV.
-3. As 1, with the pair in pfet_01v8. Its VSG of 1.09 V at -40 C pushed the tail source into triode at 1.62 V.
+The rest of the ripple entered inside the summing loop, which has little gain left at 10 kHz. We found the paths in
+scratch copies of the psrr bench, holding one node at a time still with a large capacitor to its reference. At
+fast_hot, holding the ladder switches' gates gave 32.6 dB, holding NBIAS gave 33.1 dB, and holding both 49.3 dB.
+Inside the summing amplifier, NBIAS reaches the output through the two cascode biases. NCAS and PCAS are each
+lifted by a resistor (0.36 and 0.1 MOhm), which turns the ripple of the bias current into gate ripple, and holding
+both gave 56 dB. A resistor in series with INP, meant to make the pair's tail coupling common mode, made the loop
+slower and the rejection no better (30.6 to 32.4 dB), so it was dropped.
 
-The psrr bench measures at the default codes and with every ladder switch closed, and prints the worse. The core
-now has the wells on TAIL with loads of 64/10 in place of 16/40, at the same area. Their lower VGS leaves the
-pair 0.15 V of drain voltage at ff, 125 C, and the core amplifier's systematic offset is at most 0.1 mV over the corners. The
-supply rejection rose to 29.7 to 32.5 dB over the corners, and the row stays on the pending list. In scratch runs at
-fast_hot, holding the ladder switches' gates still gave 34.6 dB, and holding the summing amplifier's bias (NBIAS) still as well gave
-57 dB. The closed switches' gates sit at VDD and couple into the upper nodes of the A2 ladder, and NBIAS follows
-PG's small error in tracking VDD. Both fixes are filters, and each needs a start-up bypass so that the codes and the summing
-amplifier's bias are in place within the start-up time.
+Both paths are now filtered, and each filter is shorted during power-up so that nothing waits for it.
 
-Start-up at slow_cold, 125 C
-----------------------------
+- The summing amplifier biases itself from NBF, a 1.6 kHz low-pass of NBIAS (10 MOhm and 10 pF). A switch across
+  the filter is held on by a pulse that the supply ramp puts on a 5 pF capacitor into 10 MOhm. In the startup
+  bench at slow_cold, -40 C the pulse ends at 69 us, when NBF is within 0.5 mV of NBIAS.
+- Each ladder's gate drivers run from VGATE, a 0.8 kHz low-pass of VDD (20 units and 20 pF). The drivers draw only
+  leakage, so VGATE sits 1.2 mV under VDD at fast_hot. A PMOS across the filter is held on by a shorter pulse of
+  its own (it ends at 18 us in the same run), since VGATE only has to follow the ramp. The drivers are 1 um long
+  to keep the leakage low.
 
-The startup bench at slow_cold, 125 C gives 111 us against the specification's 100 us. The other five cases take
-55 to 98 us. A transient with the inner nodes saved shows the sequence. The core starts near 15 us, but its current
-overshoots when the start-up releases (PG falls to 0.26 V against 0.42 V final). The core amplifier's load gate G2 follows PG
-only through its 10 kHz filter, so while the core amplifier slews, the local loop through the load drives the current further up.
-The core then falls back with the core amplifier out of regulation, the comparator kicks it a second time near 28 us, and it settles
-near 45 us. The summing amplifier follows TAPA through all of this, so VREF swings from rail to rail and needs until about 80 us to
-recover. G2 then settles to PG with the filter's time constant, and the core amplifier's offset that this leaves meanwhile is a 2 %
-overshoot on VREF that decays until about 110 us.
+The bench gives 46.3, 44.4 and 44.5 dB at tt, fast_hot and slow_cold. Six other codes at fast_hot, from (1, 30) to
+(31, 31), gave 44.6 to 47.3 dB. The crossings give 42.5 to 46.0 dB, except sf at 1.62 V and -40 C (39.6 dB) and fs
+at 1.62 V and 125 C (39.1 dB). There, holding the switch gates and NBF still changes little, while holding PG and
+PC to VDD gives 48.1 dB, so the path left is the core's tracking of VDD.
 
-Scratch runs of the startup bench at the three corners, with the first core amplifier, tried a PG kick four times weaker
-(135 us at slow_cold, 125 C), four and ten times stronger (111 and 118 us), the filter at half and a quarter of its
-resistance (107 and 89 us, but the core loop's margin fell to 54 and 30 degrees at fast_hot), and a bypass of the
-filter held on for 20 us after the release (no operating point at slow_cold). The fix belongs in the bias of the core amplifier's load, so that the core has no slow
-local loop, and is not made yet.
+Start-up
+--------
+
+With the resistor fringe estimate in the netlist, the startup bench gave 147 and 163 us at tt, 191 us at slow_cold
+and two rises of VREF everywhere. The transient with the inner nodes saved showed three faults in the core, each of
+which let the core amplifier's output run ahead of the core.
+
+1. The second stage's load took PG through a 10 kHz filter. The kick pulls PG down, and the load then pulled A1O up
+   before the core amplifier's first stage could act. The current overshot, fell back below the comparator's
+   threshold and was kicked a second time, and the filter then held an offset for about 100 us. The load now has a
+   bias of its own (G2), a diode fed through 1 MOhm to PG, so that its current is the difference of two VSG over
+   the resistor. That bias has no loop through the core. With its return on VSS, tried first, the current followed VDD,
+   and the supply rejection at tt fell from 28.4 to 24.7 dB.
+2. The input pair's gate capacitance sits on TAIL, and a 2 uA tail needs several microseconds to build the pair's
+   VSG. The tail now takes G2, and a follower lifts TAIL while S2 is high.
+3. At -40 C the pull-up of S2 was so weak that S2 rose only near 30 us at slow_cold. Meanwhile the core amplifier
+   pulled PG down while PC still sat near VDD, so the cascodes were off, and the kick then released a surge ten
+   times the final current. The pull-up devices are now low-Vth.
+
+About twenty other variants were run on the three corners at both temperature ends and dropped. These included
+stronger and weaker kicks, an A1O clamp while S2 is high (the core either stayed under the kick or oscillated with
+the comparator), more degeneration with a smaller Cc (no start at slow_cold, -40 C), and the load on PG through a
+source resistor.
+
+To split the time between the core and the summing loop, a scratch copy of each startup deck fed the summing
+amplifier's input from an ideal copy of TAPA. There the core starts once, with one release of S2 and no overshoot of
+the drop across R0, at the three corners and at the six crossings at both temperature ends. TAPA is within 0.1 %
+after 26 to 48 us. With the summing amplifier on TAPA, the core is kicked again. The disturbance sends the drop across R0 to up to
+2.2 times its final value. We think it comes through the summing amplifier's input pair, whose gate capacitance
+sits on its own tail, and that tail swings when VREF reaches the rail. A static 25 pF on TAPA gave a second release but no overshoot. The bench runs
+(``startup`` on tt, slow_cold and fast_hot at -40 and 125 C, and on the crossings) give 114 to 178 us and two rises
+at every case. With a clean TAPA at tt, 125 C, VREF still needed 136 us, so the row stays open on the summing loop.
 
 Fringe capacitance of the resistor bodies
 -----------------------------------------
@@ -219,3 +244,72 @@ ladder nodes, so that only the capacitance between the wires counts. Both ladder
 and 1 fF added from INN to the gate line of bit 4 read 0.998 fF. At 10 kHz the same current gives 26 fF (25 fF on the schematic). That part flows through the
 switches' gate capacitance and the ladder resistors, the path of the supply rejection notes above, and the layout
 cannot remove it.
+
+Summing loop speed
+------------------
+
+The slowest mode of the summing network was the distributed RC of Rg, 84 units and 41.9 MOhm, near 26 us. Rg's
+foot now sits on the NA string's tap at 7/16 (FOOT) instead of VSS. Rg then sees 3/10 of INN's voltage, so it is
+3/10 as long for the same k, and its RC is about eleven times shorter. The current that it returns into the NA
+string (about 11 nA) moved VREF up by 3 mV, which the fit trims like any other error.
+
+That alone moved the margin by only 1 degree. A scan of the loop showed the phase falling to -120 degrees near
+10 kHz, from the pole of INN's resistance and the input pair's capacitance, which the lead of Cf (0.4 pF) cancelled
+only near 30 kHz. The loop's step response also had a slow tail with the same time constant, since a lead that
+does not match R_INN C_IN leaves a pole-zero doublet. We measured it in a scratch copy of the loop bench, with a
+0.5 V step in the VREF loop break and the time until VREF stays within 10 mV.
+
+============  ====================================  ====================================
+Cf side (um)  Settling, tt / slow_cold / fast_hot   Margin, tt / slow_cold / fast_hot
+============  ====================================  ====================================
+14.1          82 / 61 / 77 us                       60.9 / 72.0 / 51.8 deg
+20            49 / 34 / 50 us                       111.3 / 98.5 / 100.5 deg
+22            33 / 40 / 25 us                       96.4 / 87.3 / 108.2 deg
+26            46 / 56 / 33 us                       74.2 / 69.3 / 79.5 deg
+============  ====================================  ====================================
+
+Cf is now 22 um on a side (about 1 pF). On the final circuit the loop crosses over at 38 to 80 kHz with 92 to 107
+degrees of margin at the three corners, and 92 to 108 degrees over the crossings. The doublet remains, since C_IN
+follows the transistors and Cf the MIM corner. The start-up time is now set by the core, whose second kick holds
+TAPA away from its final value until about 80 us at slow_cold.
+
+Ladder wells
+------------
+
+The junctions of the ladders' isolated wells are kept out of the ladder cells, since the kit's pw2dn model stalls
+the transient. benches/wells.spi holds them as a subcircuit (ladder_wells), with areas estimated for one strip of
+five 24 um switches and its tap ring, which a DC bench instantiates on its own hierarchical nets. Tied straight to
+MB, the well junction led the operating point search to a state with VREF at the rail, so each junction is reached
+through a zero-volt source.
+
+With the junctions, the trim bench at tt sees VREF fall by 0.09 mV at 80 C, 1.9 mV at 110 C and 7.1 mV at 125 C. At
+125 C the two well junctions pass 2.0 and 2.7 nA into MB, and part of it reaches INN through R3 and R2. The fit then
+leaves both ladders and the trimmed TC is 34 ppm/C. The same junction in a deck of its own gives only 41 pA at that
+bias and temperature, so this figure must be explained before the well is redesigned. The startup bench with the
+junctions stops with a time step too small at 0.7 us (-40 C) and 6.7 us (125 C). The well design is not changed yet,
+and no bench includes benches/wells.spi.
+
+Level budget
+------------
+
+The level's largest terms after trim were, by hand, the NA string's tap ratio (7.7 mV), the summing amplifier's
+offset (5.5 mV) and the copies' mismatch (3.1 mV), for a measured sigma of 12.1 mV over 20 samples. The R1 units
+are now 5.6 by 77.44 um, four times the area, which halves the first term, and R0 is the same unit. The input pair
+was left at its size, because its capacitance sets the doublet of the summing loop above. k was taken again from
+the trim bench at tt (0.8909), which gives 0.9992 V at 27 C after trim.
+
+We measured three terms one at a time with the trim bench at tt, each as a one-sigma error at its device. The
+trimmed level moves by a code's step when the fit picks another code, so each figure carries about 0.6 mV of
+rounding.
+
+========================================================  =================  ====================
+Term                                                      One-sigma error    Trimmed VREF(27 C)
+========================================================  =================  ====================
+Summing amplifier's pair, as a source in series at INP    0.244 mV           -5.3 mV
+NA string's tap ratio                                     0.019 %            +3.1 mV
+Copy of R2 in the Rg path                                 0.055 %            -2.1 mV
+========================================================  =================  ====================
+
+Counting the NB string and the copy of R3 like their partners, the sum of squares is 7.5 mV. The trim bench on
+20 samples (seed 1) gave a sigma of 7.74 mV after trim, from 0.9850 to 1.0134 V, and 6.67 mV before. The pair is
+now the largest term.

@@ -12,12 +12,12 @@ xopen VDD VSS VREF VREF A1O A1O NB NB NE2 NE2 NE2 N3 N3
 
 * Banba core
 xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM ptat_core
-xztc VSS NA NB TAPA TAPB ztc_gen
+xztc VSS NA NB TAPA TAPB FOOT ztc_gen
 xarray VDD VSS PG PC NA NB_ARRAY NE2_ARRAY N3 pnp_array
 
 * Summing stage
 xamp VDD VSS NBIAS TAPA INN VREF_AMP sum_amp
-xnet VSS INN VREF X2 G2 X3 G3 sum_net
+xnet VSS INN VREF X2 G2 X3 G3 FOOT sum_net
 
 * Trim ladders
 * A3 sits in the R2 path from NE2 and A2 in the R3 path from N3, switches at the diode end.

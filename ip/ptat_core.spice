@@ -7,9 +7,9 @@
 * so the loop bench breaks the core there.
 
 * R0
-xr0 NB NE2 VSS sky130_fd_pr__res_high_po w=2.8 l=38.72 $ R1 string unit
-cr0a NB VSS 2.295f
-cr0b NE2 VSS 2.295f
+xr0 NB NE2 VSS sky130_fd_pr__res_high_po w=5.6 l=77.44 $ R1 string unit
+cr0a NB VSS 4.59f
+cr0b NE2 VSS 4.59f
 
 * reference leg
 xmr XR PG VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=16 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ copy of an M3 finger
@@ -21,43 +21,48 @@ crga SG VSS 0.2233f
 * A1 tail and input pair
 * The pair's n-well sits on TAIL. On VDD, its gate-to-well capacitance put VDD
 * ripple on TAPA and TAPB, and A2 returned it at VREF times its noise gain.
-xmat TAIL PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xpa1 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa2 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa3 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpa4 O1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb1 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb2 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb3 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
-xpb4 D1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+* Each side is two stacks of two 55 / 20 units, which is 110 / 40. The low
+* W/L raises VSG and with it TAIL, so the pair keeps 0.21 V of drain voltage
+* at fs, 1.62 V, 125 C, where four units in parallel left it 71 mV.
+xmat TAIL G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 to 1.6 uA, twice xp2l
+xpa1 O1 TAPA PA1 TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa2 PA1 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa3 O1 TAPA PA2 TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpa4 PA2 TAPA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb1 D1 TAPB PB1 TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb2 PB1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb3 D1 TAPB PB2 TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
+xpb4 PB2 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
 
 * A1 load and second stage
-* Each load is 2 by 2 units of 32 / 5, which is 64 / 10. Its area sets the
-* offset, and its low VGS leaves the pair 0.15 V of drain voltage at ff 125 C
-* with no body effect to lift TAIL.
-xna1 O1 D1 LA1 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xna2 LA1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xna3 O1 D1 LA2 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xna4 LA2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xnb1 D1 D1 LB1 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xnb2 LB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xnb3 D1 D1 LB2 VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xnb4 LB2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
-xn2a A1O O1 N2A VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
-xn2b N2A O1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
-xn2c A1O O1 N2C VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
-xn2d N2C O1 VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ load density at 5 uA
-xp2 A1O G2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 5 uA
-* The load of the second stage takes PG through a 10 kHz low-pass to VDD.
-* Driven from PG directly, it closed a positive loop around the output stage
-* and cost about 35 degrees of phase margin.
-xrf1 PG RF VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
-crf1a PG VSS 55.51f
-crf1b RF VSS 55.51f
-xrf2 RF G2 VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm
-crf2a RF VSS 55.51f
-crf2b G2 VSS 55.51f
-xcf VDD G2 VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 7 pF, inverted at every corner
+* Each load is four 32 / 5 units in parallel. Its area sets the offset, and
+* the wide W/L keeps its VGS low, since the pair has no body effect to lift TAIL.
+xna1 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna2 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna3 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xna4 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb2 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xnb4 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
+xn2a A1O O1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ five times the load, at its density
+xn2b A1O O1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ five times the load, at its density
+xn2c A1O O1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ five times the load, at its density
+xn2d A1O O1 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ five times the load, at its density
+xp2 A1O G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=16 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2 to 4 uA, five times xp2l
+
+* load and tail bias
+* The second stage's load and the tail take G2, a diode of their own fed through
+* 1 MOhm to PG. Its current is the difference of two VSG over the resistor, so it
+* follows VDD and the core's current only weakly. Taken from PG, the load closed a
+* positive loop around the output stage, and the filter that tamed that loop
+* held the core amplifier's offset for 100 us.
+xp2l G2 G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low Vth for current at ss -40 C
+xrl G2 PG VSS sky130_fd_pr__res_high_po w=0.35 l=1004 $ 1 MOhm, 0.5 to 0.8 uA
+crla G2 VSS 55.51f
+crlb PG VSS 55.51f
+
+* compensation
 xrz A1O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ zero nulling
 crza A1O VSS 2.23f
 crzb OZ VSS 2.23f
@@ -100,18 +105,16 @@ xsl2 SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 
 * The pull-up holds S2 high while nothing is biased. Its gate sits on NBIAS,
 * so it weakens to 0.1 uA or less once the core runs.
-xsu1 S2 NBIAS SU1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, the w=0.42 bin fails at ss
-xsu2 SU1 NBIAS SU2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak
-xsu3 SU2 NBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak
+xsu1 S2 NBIAS SU1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, low Vth so S2 rises early at ss -40 C
+xsu2 SU1 NBIAS SU2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, the w=0.42 bin fails at ss
+xsu3 SU2 NBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak
 
 * While S2 is high, PG and PC are pulled down and TAPA is lifted so that A1
-* pushes the current up whatever its offset.
+* pushes the current up whatever its offset. TAIL is lifted too, since the
+* pair's gate capacitance on TAIL would hold the pair off for microseconds.
 xk1 PG S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick
 xk2 PC S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick
 xk3 VDD S2 TAPA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower, off once S2 is low
-
-* The G2 filter follows VDD at power-up and would hold the output stage off
-* for tens of microseconds, so it is bypassed while S2 is high.
-xk4 G2 S2 PG VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass switch
+xk6 VDD S2 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower, off once S2 is low
 
 .ends ptat_core

@@ -3,10 +3,56 @@
 * Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
 * each end) beside it, since the kit's model gives only the area part.
 
+* bias filter
+* NBIAS carries the core's small error in tracking VDD, and every current of this amplifier
+* follows it. The 1.6 kHz low-pass below takes about 16 dB of that off at 10 kHz. Its 100 us
+* time constant is shorted by a switch until the power-on pulse ends (69 us at ss, -40 C), so
+* that the bias is in place within the start-up time.
+xrnf1 NBIAS NF1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf1a NBIAS VSS 110.6f
+crnf1b NF1 VSS 110.6f
+xrnf2 NF1 NF2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf2a NF1 VSS 110.6f
+crnf2b NF2 VSS 110.6f
+xrnf3 NF2 NF3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf3a NF2 VSS 110.6f
+crnf3b NF3 VSS 110.6f
+xrnf4 NF3 NF4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf4a NF3 VSS 110.6f
+crnf4b NF4 VSS 110.6f
+xrnf5 NF4 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf5a NF4 VSS 110.6f
+crnf5b NBF VSS 110.6f
+xcnf NBF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, bottom plate on VSS
+xsnf NBIAS POR NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
+
+* power-on pulse
+* The ramp lifts PORC through the capacitor from VDD, and PORC then decays with 50 us.
+* POR stays high until PORC falls through the first inverter's threshold.
+xcpor VDD PORC sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xrpor1 PORC PR1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crpor1a PORC VSS 110.6f
+crpor1b PR1 VSS 110.6f
+xrpor2 PR1 PR2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crpor2a PR1 VSS 110.6f
+crpor2b PR2 VSS 110.6f
+xrpor3 PR2 PR3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crpor3a PR2 VSS 110.6f
+crpor3b PR3 VSS 110.6f
+xrpor4 PR3 PR4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crpor4a PR3 VSS 110.6f
+crpor4b PR4 VSS 110.6f
+xrpor5 PR4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crpor5a PR4 VSS 110.6f
+xpi1 PORB PORC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little crossbar current
+xni1 PORB PORC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little crossbar current
+xpi2 POR PORB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xni2 POR PORB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+
 * cascode bias
-* This leg is biased straight from NBIAS so that every bias comes up without a loop.
-xnb0a PB0 NBIAS NB0M VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
-xnb0b NB0M NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+* This leg is biased straight from NBF so that every bias comes up without a loop.
+xnb0a PB0 NBF NB0M VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnb0b NB0M NBF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
 xpb0 PB0 PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 2 uA
 xpcba NCAS PB0 PCBM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
 xpcbb PCBM PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA
@@ -17,8 +63,8 @@ crcba NCASR VSS 19.92f
 * PMOS reference
 * The NMOS mirror is cascoded because its output conductance moves PBIAS with VDD,
 * and every PMOS current source follows PBIAS.
-xnba NMIR NBIAS NBM VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
-xnbb NBM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnba NMIR NBF NBM VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
+xnbb NBM NBF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, stacked for output resistance
 xnbc PCAS NCAS NMIR VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, keeps NMIR above 0.28 V
 xrpc PBIAS PCAS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.2 V across the PMOS sources
 crpca PBIAS VSS 5.546f
@@ -76,5 +122,5 @@ xpco3 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd
 * compensation
 * Cc goes to the folding node rather than OUT1, which keeps the RHP zero out and the
 * output pole high. The bottom plate sits on VREF, the low-impedance side.
-xcc FOLDP VREF sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 19 to 33 kHz
+xcc FOLDP VREF sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 38 to 80 kHz with Cf
 .ends sum_amp
