@@ -209,26 +209,31 @@ Drawn core
 
 The layout script draws the four cells of the core, one GDS a cell, from the generated netlists, so a new unit count
 in the network generator reaches the drawing without an edit. The PNP array uses the kit's fixed PNP cell. Every
-resistor unit, MOS device and the lead capacitor comes from Magic's own device generators, which the script runs
-once for each size and places with KLayout's Python module. The script routes with straight metal runs only.
+resistor unit, MOS device and MIM capacitor comes from Magic's own device generators, which the script runs once for
+each size and places with KLayout's Python module. The script routes with straight metal runs only.
 
-The summing network is one row of 153 res_high_po units at the generator's pitch of 0.83 um, with two dummies at
+The summing network is one row of 96 res_high_po units at the generator's pitch of 0.83 um, with two dummies at
 each end tied to VSS. Each of Rf, R2, R3, Rg and the two copies is spread evenly over the whole row, so that a
-gradient along the row moves every string alike. The centroid of every string lies within 4 um of the centre of the
-127 um row, and the short rest units move it most. A string runs up one unit and down the next, and its joints sit on
-metal2 tracks under and over the row. Every string is turned so that its INN end lands under the row, where INN
-runs to the lead capacitor at the left end, far from the ladders. Cf is the kit's MIM device (cap_mim_m3_1, 14.1 um
-square), so it is drawn and compared like the resistors. VREF takes its top plate and INN its bottom plate, the
-order of the netlist. The extraction gives 19 fF from INN to VREF beside the device, which adds to Cf, and 24 fF
-from INN to VSS. With the drawn core extracted, loop_sum bench runs at tt, slow_cold and fast_hot give 63.2, 74.9 and
-53.8 degrees, against 59.8, 70.8 and 50.8 on the schematic.
+gradient along the row moves every string alike. The centroid of every string, weighted by unit length, lies within
+2.2 um of the centre of the 83 um row, and the short rest units move it most. A string runs up one unit and down the
+next, and its joints sit on metal2 tracks under and over the row. Every string is turned so that its INN end lands
+under the row, where INN runs to the lead capacitor at the left end, far from the ladders. Rg ends on FOOT, which the
+channels route like any other port. Cf is the kit's MIM device (cap_mim_m3_1, 22 um square), so it is drawn and
+compared like the resistors. VREF takes its top plate and INN its bottom plate, the order of the netlist. The
+extraction gives 44 fF from INN to VREF beside the device, which adds to Cf, and 24 fF from INN to VSS.
 
-Each ladder has its main and copy strings in two rows of equal units with their dummies, and the switches and
-drivers in a row of devices beside them. The five switches share one deep n-well, whose n-well ring is tied to MA,
-and their guard rings tie the isolated p-well to MB. Drains, sources and well ties rise to the tracks under the
-resistor rows, and the gates drop to a second channel under the devices, where the code pins come in. Every track
-carries the label of its net, so the extracted cells keep the schematic's inner names and the fringe estimate lands
-on the nodes that it was written for.
+Each ladder has its main and copy strings in two rows of equal units with their dummies. The gate supply's filter
+(20 units of 500 um) and the ramp pulse's resistor (4 units) share a third row of their own with two dummies at each
+end, and their inner joints sit on tracks over that row only, so both strings start and end on the channel under the
+rows. The switches, the drivers, the bypass and the pulse inverter form one row of devices left of the strings, with
+one n-well for the PMOS devices on VGATE and another for those on VDD. The 20 pF and 5 pF capacitors stand over the
+device row, the larger one below, and each plate reaches its track on a metal3 column left of the device row. The
+Magic generator stops at 30 um a side, so the script raises its limits to the netlist's size. The five switches
+share one deep n-well, whose n-well ring is tied to MA, and their guard rings tie the isolated p-well to MB. Drains,
+sources and well ties rise to the tracks under the resistor rows, and the gates drop to a second channel under the
+devices, where the code pins come in. Every track carries the label of its net, so the extracted cells keep the
+schematic's inner names and the fringe estimate lands on the nodes that it was written for. A ladder covers
+102,400 um2, which the 504 um height of the filter row sets.
 
 The extraction gives the deep n-well no device, and the netlist leaves the well's junctions out, so neither LVS nor a
 simulation sees which net the ring is tied to. A scratch copy with the ring on MB passed LVS. The ring's net is
@@ -236,14 +241,27 @@ therefore set in one place in the script and named there.
 
 A second planted fault swaps the code pins of bits 3 and 4 of the A2 ladder in the drawing, which LVS must catch.
 ``signoff run signoff/core.toml`` gives all four cells DRC clean and LVS matched, catches both planted faults, and
-gives 1.42, 1.46 and 1.37 % of draw at tt, slow_cold and fast_hot on the extracted core. The coupling bench drives
-each ladder's supply in turn over all 32 codes, with a high code pin following the supply, and holds INN at its
-working level. It takes the capacitance from the imaginary part of INN's current at 100 MHz, above the corners of the
-ladder nodes, so that only the capacitance between the wires counts. Both ladders at their worst codes give
-0.013 fF at every corner. In a scratch copy of the tt run, 2 fF added from INN to a ladder's supply read 2.006 fF,
-and 1 fF added from INN to the gate line of bit 4 read 0.998 fF. At 10 kHz the same current gives 26 fF (25 fF on the schematic). That part flows through the
-switches' gate capacitance and the ladder resistors, the path of the supply rejection notes above, and the layout
-cannot remove it.
+gives 1.38, 1.42 and 1.33 % of draw at tt, slow_cold and fast_hot on the extracted core.
+
+The coupling bench holds INN, VREF, FOOT and the diode ends at the levels of the whole extracted circuit at tt and
+takes the capacitance from the imaginary part of INN's current, one ladder at a time over all 32 codes. At 100 MHz,
+above the corners of the ladder nodes, only the capacitance between the wires counts. The drivers run from VGATE,
+which its filter holds to VSS at that frequency, so both rails of the driven ladder move together and every gate
+line follows them at one code or another. Both ladders at their worst codes give 0.108 to 0.116 fF over the three
+corners. The cells are extracted one at a time, so INN meets a ladder only through sum_net's own wires beside the
+ladder's nodes. In a scratch copy of the tt run, 2 fF added from INN to a ladder's supply read 2.053 fF, and 1 fF
+added from INN to the gate line of bit 4 read 1.001 fF. At 10 kHz only VDD is driven, as a supply ripple is, and the
+same current gives 2.0 to 2.1 fF (0.30 fF on the schematic at tt). That part flows through the switches' gate
+capacitance and the ladder resistors, the path of the supply rejection notes above.
+
+With the drawn core extracted, the loop_sum and psrr benches at tt, slow_cold and fast_hot give the following.
+
+===================  ====================================  ====================================
+Bench                Extracted, tt / slow_cold / fast_hot  Schematic, tt / slow_cold / fast_hot
+===================  ====================================  ====================================
+Summing loop margin  97.0 / 90.8 / 103.3 deg               99.8 / 92.7 / 106.8 deg
+Rejection at 10 kHz  47.5 / 44.3 / 44.4 dB                 46.8 / 43.4 / 45.6 dB
+===================  ====================================  ====================================
 
 Summing loop speed
 ------------------

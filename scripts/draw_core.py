@@ -493,13 +493,21 @@ draw_sum_net()
 
 # Trim ladders
 # The main and copy strings stand in two rows of equal units, the copy row right of the main
-# row, with their switches and drivers in a row of devices left of them. Drains, sources and
-# well ties reach up to the tracks under the resistor rows, and gates reach down to a second
-# channel under the devices, where the code pins come in. A bit's gate line crosses between
-# the two channels on a link of its own between the pull-downs and the PMOS drivers.
+# row. The gate supply's filter and the ramp pulse's resistor stand in a field of their own
+# right of them. Switches, drivers and the pulse devices form one row left of the strings, and
+# both capacitors stand over that row. Drains, sources and well ties reach up to the tracks
+# under the resistor rows, and gates reach down to a second channel under the devices, where
+# the code pins come in. A net that has both a gate and a strip crosses between the two
+# channels on a link of its own between the NMOS devices and the PMOS devices.
 LADDER_DUMMIES = 2
-DEVICE_PITCH = 2.6
+DEVICE_GAP = 0.4
+WELL_GAP = 2.0
 LINK_PITCH = 0.7
+CROSSING_PITCH = 1.0
+DROP_PITCH = 1.4
+TRIM_PORTS = ("MA", "MB", "GA")
+
+# Net of the n-well ring around the switches' deep n-well
 DEEP_WELL = "MA"
 
 
@@ -517,52 +525,87 @@ def terminals(name, x, y):
     return strips[0], strips[1], gate, ring
 
 
+def zigzag(string, ends, below, above):
+    """Puts each joint of a string on the channel under or over its row, alternating unit by unit."""
+    for k, (unit, node_in, node_out) in enumerate(string):
+        place_column, bottom, upper = ends[unit["name"]][0]
+        x = place_column * RES_PITCH
+        (below if k % 2 == 0 else above)[node_in].append((x, bottom if k % 2 == 0 else upper))
+        (above if k % 2 == 0 else below)[node_out].append((x, upper if k % 2 == 0 else bottom))
+
+
 def draw_ladder(cell):
     ports, devices = parse(f"ip/{cell}.spice")
     if DEEP_WELL not in ports:
         raise SystemExit(f"{cell} has no port {DEEP_WELL} for its deep n-well")
     resistors = [device for device in devices if device["model"].endswith("res_high_po")]
     transistors = [device for device in devices if "fet" in device["model"]]
+    capacitors = [device for device in devices if "cap_mim" in device["model"]]
     strings = chains(resistors, ports)
+    trims = [string for string in strings if any(node in TRIM_PORTS for unit in string for node in unit[1:])]
+    filters = [string for string in strings if string not in trims]
     lengths = sorted({float(unit["values"]["l"]) for unit in resistors})
     kinds = {}
     for device in transistors:
-        kinds.setdefault(f"{cell}_{device['model'][13:]}_{device['values']['w']}".replace(".", "p"),
-                         mos(device["model"], device["values"]))
+        kinds.setdefault(f"{cell}_{device['model'][13:]}_{device['values']['w']}_{device['values']['l']}"
+                         .replace(".", "p"), mos(device["model"], device["values"]))
+    sides = sorted({(float(device["values"]["w"]), float(device["values"]["l"])) for device in capacitors})
+    for w, l in sides:
+        # The generator stops at 30 um a side unless its limits are raised with the size.
+        kinds[f"{cell}_cap_{w:g}_{l:g}".replace(".", "p")] = (
+            "sky130_fd_pr__cap_mim_m3_1", f"w {w:g} l {l:g} wmax {max(w, 30):g} lmax {max(l, 30):g}")
     generate({**{res_name(cell, length): ("sky130_fd_pr__res_high_po_0p35", f"w 0.35 l {length:g} guard 0")
                  for length in lengths}, **kinds})
     start(cell)
 
-    # resistor rows, one a string, each string zigzagging from its first port
+    # trim rows, one a string, each string zigzagging from its first port
     below, above, dummy_ends, height, column = defaultdict(list), defaultdict(list), [], 0.0, 0
-    for string in strings:
+    for string in trims:
         units = [(unit["name"], float(unit["values"]["l"]), column + LADDER_DUMMIES + k)
                  for k, (unit, _, _) in enumerate(string)]
         dummies = [column + k for k in range(LADDER_DUMMIES)]
         dummies += [column + LADDER_DUMMIES + len(string) + k for k in range(LADDER_DUMMIES)]
         ends, top_edge = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies)
         height = max(height, top_edge)
-        for k, (unit, node_in, node_out) in enumerate(string):
-            place_column, bottom, upper = ends[unit["name"]][0]
-            x = place_column * RES_PITCH
-            (below if k % 2 == 0 else above)[node_in].append((x, bottom if k % 2 == 0 else upper))
-            (above if k % 2 == 0 else below)[node_out].append((x, upper if k % 2 == 0 else bottom))
+        zigzag(string, ends, below, above)
         dummy_ends += ends[None]
         column += len(string) + 2 * LADDER_DUMMIES + 1
     for place_column, bottom, upper in dummy_ends:
         below["VSS"].append((place_column * RES_PITCH, bottom))
         above["VSS"].append((place_column * RES_PITCH, upper))
 
-    # device row, right to left: PMOS drivers, gate links, pull-downs, copy switches, well switches
-    drivers = [device for device in transistors if device["nodes"][3] == "VDD"]
-    gates = sorted({device["nodes"][0] for device in drivers})
-    switches = [device for device in transistors if device["nodes"][3] not in ("VSS", "VDD")]
-    copies = [device for device in transistors if device["nodes"][3] == "VSS" and device["nodes"][1] in gates]
-    pulls = [device for device in transistors if device["nodes"][3] == "VSS" and device["nodes"][1] not in gates]
-    x = -3.0
-    slots = []
-    for group, pitch in ((drivers, DEVICE_PITCH), (None, LINK_PITCH), (pulls, DEVICE_PITCH), (copies, DEVICE_PITCH),
-                         (switches, DEVICE_PITCH)):
+    # filter field: its strings side by side in one row, their joints over the row on tracks of their own
+    column += 3
+    filter_above, units, first = defaultdict(list), [], column + LADDER_DUMMIES
+    for unit, _, _ in (piece for string in filters for piece in string):
+        units.append((unit["name"], float(unit["values"]["l"]), first + len(units)))
+    dummies = [column + k for k in range(LADDER_DUMMIES)]
+    dummies += [first + len(units) + k for k in range(LADDER_DUMMIES)]
+    ends, filter_height = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies)
+    for string in filters:
+        zigzag(string, ends, below, filter_above)
+    for place_column, bottom, _ in ends[None]:
+        below["VSS"].append((place_column * RES_PITCH, bottom))
+    if set(filter_above) & (set(below) | set(above)):
+        raise SystemExit(f"a filter string ends over its row: {sorted(set(filter_above) & (set(below) | set(above)))}")
+    channel(filter_above, False, filter_height, gap=0.6)
+    cap_nets = {node for device in capacitors for node in device["nodes"][:2]}
+
+    # device row, right to left: PMOS by well, gate links, NMOS on the substrate, well switches
+    pmos = [device for device in transistors if "pfet" in device["model"]]
+    wells = sorted({device["nodes"][3] for device in pmos}, key=lambda net: net != "VDD")
+    switches = [device for device in transistors if "nfet" in device["model"] and device["nodes"][3] != "VSS"]
+    nmos = [device for device in transistors if "nfet" in device["model"] and device["nodes"][3] == "VSS"]
+    name_of = {device["name"]: f"{cell}_{device['model'][13:]}_{device['values']['w']}_{device['values']['l']}"
+               .replace(".", "p") for device in transistors}
+    size = {device["name"]: device_cell(name_of[device["name"]]).dbbox() for device in transistors}
+    strip_nets = {net for device in transistors for net in (device["nodes"][0], device["nodes"][2], device["nodes"][3])}
+    upper_nets = strip_nets | cap_nets | set(below) | {DEEP_WELL}
+    gates = sorted({device["nodes"][1] for device in transistors} & (upper_nets | set(above)))
+    both = sorted((set(above) & (upper_nets | set(gates))) - {"VSS"})
+    x = -1.2 - len(both) * CROSSING_PITCH - 1.0
+    slots, groups = [], [[device for device in pmos if device["nodes"][3] == net] for net in wells]
+    for group in groups + [None, nmos, switches]:
         if group is None:
             x -= 1.0
             links = {}
@@ -573,20 +616,28 @@ def draw_ladder(cell):
             continue
         if group is switches:
             x -= 6.0
-        x -= pitch / 2
         for device in group:
-            slots.append((device, x))
-            x -= pitch
-        x += pitch / 2
-    name_of = {device["name"]: f"{cell}_{device['model'][13:]}_{device['values']['w']}".replace(".", "p")
-               for device in transistors}
-    size = {device["name"]: device_cell(name_of[device["name"]]).dbbox() for device in transistors}
+            frame = size[device["name"]]
+            slots.append((device, x - frame.right))
+            x -= frame.width() + DEVICE_GAP
+        x -= WELL_GAP if group in groups else 0.0
     inside = [(device, place_x) for device, place_x in slots if device in switches]
+
+    # capacitors stacked over the device row, largest at the bottom, each plate reaching the
+    # tracks on a metal3 column left of the row; a lower capacitor's columns sit nearer the row
+    # so that no plate strap crosses another capacitor's column
+    row_left = min(place_x + size[device["name"]].left for device, place_x in slots)
+    stack = sorted(capacitors, key=lambda device: -float(device["values"]["w"]))
+    cap_points = defaultdict(list)
+    for index, device in enumerate(stack):
+        device["columns"] = (row_left - 2.0 - 2 * index * DROP_PITCH, row_left - 2.0 - (2 * index + 1) * DROP_PITCH)
+        cap_points[device["nodes"][1]].append(device["columns"][0])
+        cap_points[device["nodes"][0]].append(device["columns"][1])
     well_left = min(place_x + size[device["name"]].left for device, place_x in inside) - 1.8
     well_right = max(place_x + size[device["name"]].right for device, place_x in inside) + 1.8
     tie_x = well_left + 0.315
 
-    # upper channel: rows' joints and ports, device strips and well ties
+    # upper channel: rows' joints and ports, device strips, well ties and capacitor plates
     devices_up = defaultdict(list)
     for device, place_x in slots:
         left, right, _, ring = terminals(name_of[device["name"]], place_x, 0.0)
@@ -596,16 +647,36 @@ def draw_ladder(cell):
     devices_up[DEEP_WELL].append(tie_x)
     for net, place_x in links.items():
         devices_up[net].append(place_x)
-    link_x = -1.2
-    both = (set(above) & (set(below) | set(devices_up))) - {"VSS"}
-    for net in both:
+    for net, xs in cap_points.items():
+        devices_up[net] += xs
+    crossings = {net: -1.2 - index * CROSSING_PITCH for index, net in enumerate(both)}
+    for net, link_x in crossings.items():
         devices_up[net].append(link_x)
     low = channel(below, True, 0.0, devices_up, gap=0.6)
-    high = channel(above, False, height, {net: [link_x] for net in both}, gap=0.6)
-    for net in both:
-        box("met3", link_x - 0.4, low[net] - 0.3, link_x + 0.4, high[net] + 0.3)
+    high = channel(above, False, height, {net: [link_x] for net, link_x in crossings.items()}, gap=0.6)
+    for net, link_x in crossings.items():
+        box("met3", link_x - 0.3, low[net] - 0.3, link_x + 0.3, high[net] + 0.3)
         via("via2", link_x, low[net])
         via("via2", link_x, high[net])
+    y = max(high.values()) + 3.0
+    for device in stack:
+        top_node, bottom_node = device["nodes"][0], device["nodes"][1]
+        bottom_x, top_x = device["columns"]
+        name = f"{cell}_cap_{float(device['values']['w']):g}_{float(device['values']['l']):g}".replace(".", "p")
+        frame = device_cell(name).dbbox()
+        place_x, place_y = row_left + 1.0 - frame.left, y - frame.bottom
+        place(name, place_x, place_y)
+        lower = max(pads(name, place_x, place_y, "met3"), key=lambda piece: piece.area())
+        upper = max(pads(name, place_x, place_y, "met4"), key=lambda piece: piece.area())
+        strap_y = lower.bottom + 1.0
+        box("met3", bottom_x - 0.4, low[bottom_node] - 0.3, bottom_x + 0.4, strap_y + 1.0)
+        box("met3", bottom_x - 0.4, strap_y, lower.left + 1.0, strap_y + 1.0)
+        via("via2", bottom_x, low[bottom_node])
+        box("met4", top_x - 0.5, place_y - 0.5, upper.left + 0.5, place_y + 0.5)
+        via("via3", top_x, place_y)
+        box("met3", top_x - 0.4, low[top_node] - 0.3, top_x + 0.4, place_y + 0.5)
+        via("via2", top_x, low[top_node])
+        y = place_y + frame.top + 4.0
 
     # devices hang from the lowest track, their strips and well ties up, their gates down
     device_top = min(low.values()) - 1.5
@@ -631,7 +702,7 @@ def draw_ladder(cell):
         box("met1", place_x - 0.13, bottom_tracks[net] - 0.16, place_x + 0.13, low[net] + 0.16)
         via("via1", place_x, bottom_tracks[net])
 
-    # isolated p-well: deep n-well under the switches, its n-well ring on the diode end
+    # isolated p-well: deep n-well under the switches, its n-well ring on DEEP_WELL
     deep = db.DBox(well_left, min(device["at"][1] + size[device["name"]].bottom for device, _ in inside) - 1.8,
                    well_right, max(device["at"][1] + size[device["name"]].top for device, _ in inside) + 1.8)
     box("dnwell", deep.left, deep.bottom, deep.right, deep.top)
@@ -646,33 +717,31 @@ def draw_ladder(cell):
     box("met1", tie_x - 0.13, deep.bottom + 0.3, tie_x + 0.13, low[DEEP_WELL] + 0.16)
     via("via1", tie_x, low[DEEP_WELL])
 
-    # one n-well over the PMOS drivers
-    pmos = [device["at"] for device in drivers]
-    box("nwell", min(x for x, _ in pmos) - 1.3, min(y for _, y in pmos) - 1.6,
-        max(x for x, _ in pmos) + 1.3, max(y for _, y in pmos) + 1.6)
+    # one n-well for the PMOS devices of each body net
+    for group in groups:
+        frames = [size[device["name"]].moved(*device["at"]) for device in group]
+        box("nwell", min(f.left for f in frames), min(f.bottom for f in frames),
+            max(f.right for f in frames), max(f.top for f in frames))
     finish()
 
 
 draw_ladder("trim_ladder_a2")
 draw_ladder("trim_ladder_a3")
 
-# Picture of the whole core: the summing network on the left, the array and both ladders beside it
+# Picture of the whole core: the cells side by side, bottom-aligned
 if picture:
     whole = db.Layout()
     whole.dbu = 0.001
     core = whole.create_cell("glov_core")
-    x, y = 0.0, 0.0
+    x = 0.0
     for name in ("sum_net", "pnp_array", "trim_ladder_a2", "trim_ladder_a3"):
         part = db.Layout()
         part.read(OUTPUT.format(cell=name))
         cell = whole.create_cell(name)
         cell.copy_tree(part.top_cell())
         frame = cell.dbbox()
-        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - frame.left, y - frame.bottom)))
-        if name == "sum_net":
-            x += frame.width() + 30.0
-        else:
-            y += frame.height() + 30.0
+        core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - frame.left, -frame.bottom)))
+        x += frame.width() + 30.0
     whole.write("build/gds/glov_core.gds")
     view = lay.LayoutView()
     view.load_layout("build/gds/glov_core.gds")
@@ -680,4 +749,4 @@ if picture:
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(picture, 700, 1200)
+    view.save_image(picture, 1400, 800)
