@@ -46,8 +46,8 @@ Positive loop through the core amplifier's output stage
 
 The core amplifier's second-stage load first took its gate from PG directly. That closed a positive loop around the output stage
 and cost about 35 degrees of the core loop's margin in block runs. The load's gate now sees PG through a 10 kHz
-low-pass (2 MOhm and a 7 pF MOS capacitor to VDD). A switch bypasses the filter while the start-up is active, since
-the filter would otherwise hold the output stage off for tens of microseconds.
+low-pass (2 MOhm and a 7 pF MOS capacitor to VDD), which later made start-up slow. The load now has a bias of its
+own (G2), described under start-up, with no loop through the core.
 
 Core loop probe
 ---------------
@@ -164,11 +164,30 @@ source resistor.
 To split the time between the core and the summing loop, a scratch copy of each startup deck fed the summing
 amplifier's input from an ideal copy of TAPA. There the core starts once, with one release of S2 and no overshoot of
 the drop across R0, at the three corners and at the six crossings at both temperature ends. TAPA is within 0.1 %
-after 26 to 48 us. With the summing amplifier on TAPA, the core is kicked again. The disturbance sends the drop across R0 to up to
-2.2 times its final value. We think it comes through the summing amplifier's input pair, whose gate capacitance
-sits on its own tail, and that tail swings when VREF reaches the rail. A static 25 pF on TAPA gave a second release but no overshoot. The bench runs
-(``startup`` on tt, slow_cold and fast_hot at -40 and 125 C, and on the crossings) give 114 to 178 us and two rises
-at every case. With a clean TAPA at tt, 125 C, VREF still needed 136 us, so the row stays open on the summing loop.
+after 26 to 48 us. With the summing amplifier on TAPA, VREF reached the rail (53 to 81 % over its final value) and
+the core was kicked a second time.
+
+The summing amplifier's inner nodes showed two causes. The output sinks were two stacks of 20/20 units, so OUT1
+carried 13.6 pF of gate on a 1 uA fold branch and moved at 0.07 V/us. When the pair turned on, the output source
+lifted VREF at 0.6 V/us while OUT1 was still near ground, and VREF sat at the rail for about 10 us. The swing of
+the pair's tail that followed pushed TAPA through the pair's gate capacitance. The sinks are now stacks of 5/5
+units, with the same W/L and so the same match to the fold sinks. With that alone VREF rises once at every corner,
+and overshoots by 0.7 to 2.7 %. The second cause was PBIAS, which carries about 60 pF of gate and was brought down
+by 2 uA alone, so the amplifier was biased only some 15 us after the core. A boost now sinks 16 uA from PBIAS until a
+quarter-size replica of the PMOS unit carries its current, and it turns itself off 12 to 19 us into the ramp.
+Matched capacitors of 10 and 25 pF on TAPA and TAPB, a Cc of 3.6 pF, a clamp across the fold nodes, a stronger
+boost, a permanent NBF bypass, a resistor in series with INP, twice the fold current on half the tail, the
+pair's well on VDD, and a follower lifting the pair's tail until NBF is up were tried as well. None of them shortened the worst case.
+
+With both changes the startup bench gives one rise at every corner and crossing at both temperature ends. VREF is
+within 1 % after 84 to 108 us at the corners and 87 to 115 us at the crossings, with the worst at sf, 1.62 V and
+125 C. The overshoot is 0.8 to 2.8 % at the corners and up to 3.4 % at ss with low resistors.
+What is left is the summing network. Once VREF lags the core, it can only catch up as fast as Cf is charged through
+Rf, and Rf Cf is about 18 us at tt. The lead's residue then gives the overshoot at the fast corners and the slow
+approach at slow_cold. An extra 0.1 pF from VREF to INN (scratch only) brought tt to 80 and 84 us and the
+overshoot under 1.5 % everywhere, but slow_cold to 106 and 115 us. With the lead matched, Rf Cf is close to the
+network's resistance at INN times the pair's input capacitance, so only a lower network impedance or a smaller pair
+can make it shorter, and the row stays open on that.
 
 Fringe capacitance of the resistor bodies
 -----------------------------------------
@@ -288,8 +307,7 @@ Cf side (um)  Settling, tt / slow_cold / fast_hot   Margin, tt / slow_cold / fas
 
 Cf is now 22 um on a side (about 1 pF). On the final circuit the loop crosses over at 38 to 80 kHz with 92 to 107
 degrees of margin at the three corners, and 92 to 108 degrees over the crossings. The doublet remains, since C_IN
-follows the transistors and Cf the MIM corner. The start-up time is now set by the core, whose second kick holds
-TAPA away from its final value until about 80 us at slow_cold.
+follows the transistors and Cf the MIM corner. The doublet and Rf Cf now set the start-up time, as the section on start-up explains.
 
 Ladder wells
 ------------

@@ -71,6 +71,18 @@ crpca PBIAS VSS 5.546f
 crpcb PCAS VSS 5.546f
 xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit, 2 uA
 
+* PBIAS boost
+* PBIAS carries about 60 pF of gate, mostly the fold sources. With 2 uA alone to bring it down,
+* the amplifier was biased some 15 us after the core. A replica at a quarter of xpb is compared with a sink at an
+* eighth, and while the replica carries less, the boost sinks 16 uA more from PBIAS. The boost
+* turns itself off once the PMOS sources carry their current (12 to 19 us into the startup bench).
+xbr BREP PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA, a quarter of xpb
+xbs BREP NBF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
+xbip BON BREP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xbin BON BREP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+xbsw PBIAS BON BSINK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+xbsk BSINK NBF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 uA
+
 * tail, 4 uA
 * The tail is cascoded because its ripple reaches INN through the pair's gate capacitance.
 xpt1 TAILD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
@@ -108,10 +120,13 @@ xnspa FOLDP MIRG NSPM VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.
 xnspb NSPM MIRG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
 
 * output stage, 6 uA
-xno1a VREF OUT1 NO1M VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
-xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
-xno2a VREF OUT1 NO2M VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
-xno2b NO2M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink density, no systematic offset
+* The sinks keep the fold sinks' W/L on a sixteenth of their area. OUT1 is driven by a 1 uA
+* branch, and with 13.6 pF of sink gate it trailed VREF by 10 us at power-up, so VREF reached
+* the rail and the swing of the pair's tail kicked the core a second time.
+xno1a VREF OUT1 NO1M VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
+xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
+xno2a VREF OUT1 NO2M VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
+xno2b NO2M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
 xpo1 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
 xpo2 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
 xpo3 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
