@@ -5,7 +5,7 @@ CROSSINGS := ss_low,ff_low,sf_low,fs_low,ss_res_low,ff_res_high
 CORNER ?= tt
 SEED ?= 2
 
-.PHONY: all network unit signoff test trim sim ladder-codes crossings level pending clean
+.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings level pending clean
 
 all: network gds
 
@@ -50,6 +50,13 @@ ladder-codes: all
 	signoff sim signoff/glov.toml codes --corner $(CORNER) --samples 0 --out build/codes
 	cp build/codes/spec/codes/$(CORNER)/codes.txt doc/records/ladder_codes_$(CORNER).txt
 
+# Supply rejection at every pair of codes at one corner, recorded
+psrr-codes: all
+	signoff sim benches/crossings.toml psrr_codes --corner $(CORNER) --samples 0 --out build/psrr_codes
+	{ echo "# written by make psrr-codes: signoff sim benches/crossings.toml psrr_codes --corner $(CORNER), schematic cells, drawn cells extracted"; \
+	  cat build/psrr_codes/spec/psrr_codes/$(CORNER)/command.log; \
+	  cat build/psrr_codes/spec/psrr_codes/$(CORNER)/psrr_codes.txt; } > doc/records/psrr_codes_$(CORNER).txt
+
 # Every bench at the crossings of the corners' skews, recorded with signoff's own tables.
 # The sweeps over temperature run once; the rest at both ends.
 crossings: all
@@ -57,14 +64,14 @@ crossings: all
 	  --out build/crossings/sweeps
 	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum iq \
 	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
-	{ echo "# written by make crossings: signoff sim on benches/crossings.toml, schematic, nominal circuit"; \
+	{ echo "# written by make crossings: signoff sim on benches/crossings.toml, drawn cells extracted and the rest schematic, nominal circuit"; \
 	  for part in sweeps ends; do echo; cat build/crossings/$$part/spec/table.md; echo; \
 	    cat build/crossings/$$part/spec/values.csv; done; } > doc/records/crossings.txt
 
 # The trim bench on 20 samples of a second seed, recorded
 level: all
 	-signoff sim signoff/glov.toml trim --seed $(SEED) --out build/level
-	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt, schematic"; \
+	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt, drawn cells extracted and the rest schematic"; \
 	  echo; cat build/level/spec/table.md; echo; cat build/level/spec/values.csv; } > doc/records/level_seed$(SEED).txt
 
 clean:
