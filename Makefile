@@ -5,7 +5,7 @@ CROSSINGS := ss_low,ff_low,sf_low,fs_low,ss_res_low,ff_res_high
 CORNER ?= tt
 SEED ?= 2
 
-.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings level pending clean
+.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings crossings-sweeps crossings-ends level pending clean
 
 all: network gds
 
@@ -59,19 +59,23 @@ psrr-codes: all
 
 # Every bench at the crossings of the corners' skews, recorded with signoff's own tables.
 # The sweeps over temperature run once; the rest at both ends.
-crossings: all
-	-signoff sim benches/crossings.toml trim codes branch draw --corner $(CROSSINGS) --samples 0 \
-	  --out build/crossings/sweeps
-	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum iq \
-	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
+crossings: crossings-sweeps crossings-ends
 	{ echo "# written by make crossings: signoff sim on benches/crossings.toml, drawn cells extracted and the rest schematic, nominal circuit"; \
 	  for part in sweeps ends; do echo; cat build/crossings/$$part/spec/table.md; echo; \
 	    cat build/crossings/$$part/spec/values.csv; done; } > doc/records/crossings.txt
 
+crossings-sweeps: all
+	-signoff sim benches/crossings.toml trim codes branch draw --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/sweeps
+
+crossings-ends: all
+	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum iq \
+	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
+
 # The trim bench on 20 samples of a second seed, recorded
 level: all
 	-signoff sim signoff/glov.toml trim --seed $(SEED) --out build/level
-	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt, drawn cells extracted and the rest schematic"; \
+	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt and at the skewed corners, drawn cells extracted and the rest schematic"; \
 	  echo; cat build/level/spec/table.md; echo; cat build/level/spec/values.csv; } > doc/records/level_seed$(SEED).txt
 
 clean:

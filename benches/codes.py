@@ -26,7 +26,7 @@ def code_runs(ladder):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    record = [f"# written by benches/codes.py (make ladder-codes) at corner {corner}, schematic",
+    record = [f"# written by benches/codes.py (make ladder-codes) at corner {corner}, drawn cells extracted",
               "# TC step over -40 to 125 C and VREF(27 C) step from each code to the next, other ladder at 16",
               "ladder code tc_step_ppm vref27_step_mv"]
     figures = {}

@@ -1,8 +1,6 @@
 GLOV summing network draw from the diodes over temperature
 .include probed.spi
 .include started.spi
-.include wells.spi
-xwells 0 n3_ladder xglov.x2 ne2_ladder xglov.x3 ladder_wells
 vsrc vsrc 0 dc {vdd}
 
 .control

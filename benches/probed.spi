@@ -7,6 +7,10 @@
 xglov vdd 0 vref_amp vref a1o gm nb_array nb ne2_array ne2 ne2_ladder n3 n3_ladder
 + a2_0 a2_1 a2_2 a2_3 a2_4 a3_0 a3_1 a3_2 a3_3 a3_4 glov_open
 
+* Ladder wells' junctions
+.include wells.spi
+xwells 0 n3_ladder xglov.x2 ne2_ladder xglov.x3 ladder_wells
+
 * Loop breaks
 vbreak_core a1o gm dc 0 ac 0
 ibreak_core 0 a1o dc 0 ac 0

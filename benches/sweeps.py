@@ -27,8 +27,6 @@ def deck(runs, sweep=None):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches' / 'fixture.spi'}",
         f".include {ROOT / 'benches' / 'started.spi'}",
-        f".include {ROOT / 'benches' / 'wells.spi'}",
-        "xwells 0 xglov.n3 xglov.xopen.x2 xglov.ne2 xglov.xopen.x3 ladder_wells",
         "vsrc vsrc 0 dc {vdd}",
         ".control",
         *control,

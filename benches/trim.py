@@ -60,12 +60,14 @@ def main():
         print(f"fit beyond the ladders (A2 code {a2_real:.2f}, A3 code {a3_real:.2f}); measured at the end "
               f"codes {a2_code} and {a3_code}", file=sys.stderr)
 
+    # One point at the default codes shows that the second run is the same die
+    again = simulate(work, "again", [("default_again", (a2_default, a3_default))], sweep="25 25 1", points=1)
+
     # Trimmed part and one code step of each ladder
-    second = simulate(work, "check", [("default_again", (a2_default, a3_default)),
-                                      ("trimmed", (a2_code, a3_code)),
+    second = simulate(work, "check", [("trimmed", (a2_code, a3_code)),
                                       ("a2_step", (a2_code + 1 if a2_code < 31 else a2_code - 1, a3_code)),
                                       ("a3_step", (a2_code, a3_code + 1 if a3_code < 31 else a3_code - 1))])
-    drift = numpy.max(numpy.abs(second["default_again"]["vref"] - first["default"]["vref"]))
+    drift = abs(again["default_again"]["vref"][0] - value_at(temp, first["default"]["vref"], 25.0))
     if drift > 1e-6:
         raise TrimError(f"the second run is not the same die: VREF moved {drift * 1e6:.1f} uV at the default codes")
 

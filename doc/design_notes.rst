@@ -313,17 +313,24 @@ Ladder wells
 ------------
 
 The junctions of the ladders' isolated wells are kept out of the ladder cells, since the kit's pw2dn model stalls
-the transient. benches/wells.spi holds them as a subcircuit (ladder_wells), with areas estimated for one strip of
-five 24 um switches and its tap ring, which a DC bench instantiates on its own hierarchical nets. Tied straight to
-MB, the well junction led the operating point search to a state with VREF at the rail, so each junction is reached
-through a zero-volt source.
+the transient (the first 3 us of power-up at tt took 2879 time points with it and 101 without). benches/wells.spi
+holds them as a subcircuit (ladder_wells), which the trim and codes sweeps and the draw bench instantiate on their
+own hierarchical nets. The areas and perimeters are measured from the drawn ladders: 357.67 um2 and 80.72 um for the
+p-well on MB, 481.28 um2 and 92.16 um for the deep n-well's outline against the substrate.
 
-With the junctions, the trim bench at tt sees VREF fall by 0.09 mV at 80 C, 1.9 mV at 110 C and 7.1 mV at 125 C. At
-125 C the two well junctions pass 2.0 and 2.7 nA into MB, and part of it reaches INN through R3 and R2. The fit then
-leaves both ladders and the trimmed TC is 34 ppm/C. The same junction in a deck of its own gives only 41 pA at that
-bias and temperature, so this figure must be explained before the well is redesigned. The startup bench with the
-junctions stops with a time step too small at 0.7 us (-40 C) and 6.7 us (125 C). The well design is not changed yet,
-and no bench includes benches/wells.spi.
+A first scratch op at tt, 125 C with the kit's subcircuits moved VREF by 7 mV and showed 2.0 and 2.7 nA through
+the p-well taps, with only 22 and 7 mV of reverse bias on the junctions. That current was not real. The kit's
+combined card gives the junction a series resistance of 900e-12, about 3e-12 Ohm at this area, and ngspice then
+loses the current at a live anode (a lone junction passed 0.11 nA at the cathode and nothing at the anode). With the
+ngspice library's rs of 900 Ohm, or zero, the current balances. benches/wells.spi therefore holds the kit's two
+cards with their corner parameters and that one value changed.
+
+With the junctions, VREF at 125 C moves by -0.14 mV at the default codes at tt (-0.13 mV at fast_hot), and over
+all codes by +0.17 mV (A2 code 0) to -0.59 mV (A2 code 31) at tt, and by -0.09 to -0.25 mV over the A3 codes
+(trim, codes and draw benches at tt and fast_hot, with and without the junctions). The p-well's junction to the
+deep n-well gives most of it, since its reverse bias is the ladder's own drop and follows the code. A third of
+the p-well's area would bring the spread near 0.3 mV. The startup bench does not run with the junctions (time step
+too small at 0.7 us and 6.7 us at tt), so the transient benches leave them out.
 
 Level budget
 ------------
@@ -349,3 +356,40 @@ Copy of R2 in the Rg path                                 0.055 %            -2.
 Counting the NB string and the copy of R3 like their partners, the sum of squares is 7.5 mV. The trim bench on
 20 samples (seed 1) gave a sigma of 7.74 mV after trim, from 0.9850 to 1.0134 V, and 6.67 mV before. The pair is
 now the largest term.
+
+Uneven code steps under mismatch
+--------------------------------
+
+The trim bench on 20 samples of seed 2 at tt found 6 samples whose trimmed TC missed the fit's prediction by more
+than 1 ppm/C, the worst by 4.45 ppm/C (A2 code 19, A3 code 14). Nominal runs miss by at most 0.9 ppm/C. A scan
+of one sample's A3 codes showed uneven steps of the VREF slope over -40 to 125 C (-0.69, -0.40, -0.68, -1.27,
+-0.66 and -0.38 mV from code 12 to 18) where the nominal die steps evenly by about -0.6 mV. Scratch copies of the
+kit's device subcircuits with the mismatch term of one group set to zero, every other draw kept, located it. The
+A3 ladder's resistor units alone give it, the main string most and the copy string the rest. Each code step moves
+VREF once through the main segment and back through its copy, and only their difference of about 1 mV at -40 C is
+the step. A 0.35 by 6.87 um unit has about 120 Ohm of sigma, so a carry over the 31 units is off by 0.7 kOhm, 9 %
+of a step, and that sample had about 1.5 kOhm. The fit takes each ladder's values from the table and cannot see this.
+
+The A2 ladder has a second cause that the nominal die shows too. At 125 C the junctions of the 24 um switches leak
+into their well by an amount that depends on which switches are open, and the TC step of the MSB carry (15 to 16)
+is near zero where its neighbours step by about 0.5 mV.
+
+A scratch copy of the generator with the ladder units at 1.41 um (lengths for the same 7.8 and 28 kOhm steps) and
+the A2 switches at 4 um, with their 0.335 kOhm of on-resistance taken into the first unit of each A2 segment and off
+the R3 string, met the row on the same 20 samples (worst 0.42 ppm/C). It moved the A2 codes about four up, so the
+A2 ladder needs centring again (margin 1.37 LSB on those samples). It grows the ladders' capacitance 6 times (A3)
+and 18 times (A2), and the drawn ladders must be drawn again with the wider units, so it is not built yet, and
+tc_prediction_mc stays on the pending list. The codes bench limits only the largest step, so the flat A2 carry
+passes it.
+
+Crossings
+---------
+
+``make crossings`` runs every bench once at the crossings of the corners' skews: ss, ff, sf and fs at 1.62 V, and
+ss with low and ff with high resistors, the sweeps over temperature once and the rest at -40 and 125 C. A first run
+on the circuit before this round found fs at 1.62 V broken. The core amplifier's pair had 71 mV across it at 125 C,
+the fit left both ladders and the trimmed TC was 38.9 ppm/C. With the pair restacked (start-up, above) the same
+crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw row holds at every crossing. Two
+rows miss. Start-up takes up to 112.6 us (sf, 125 C), for the reason given under start-up. Supply rejection at sf,
+-40 C is 39.2 dB, where the core's PG and PC follow VDD less well, and the other eleven cases give 42.7 to 46.2 dB.
+Both stay on the pending list. doc/records/crossings.txt holds the tables of the last run.

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read against the specification before any circuit was drawn, and each fault below was worked by hand from
-the kit's model parameters. A second reading of the plan added DR11 to DR14, and a later change of the core's ports DR15. The status column says what has been
-run so far. "Open" means that the covering run exists but the case is not closed at every corner yet, and the pending
+the kit's model parameters. A second reading of the plan added DR11 to DR14, and a later change of the core's ports DR15. DR16 to DR24
+came from a review of the first circuit that ran its own benches beyond the three corners. The status column says
+what has been run so far. "Open" means that the covering run exists but the case is not closed at every corner yet, and the pending
 list says why.
 
 .. list-table::
@@ -27,7 +28,7 @@ list says why.
      - high
      - INP is TAPA (18 kOhm), and a lead capacitor Cf across Rf with Rf Cf above R_INN C_IN.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
-     - margin met at every corner (75.9 degrees at worst); start-up at slow_cold, 125 C open
+     - margin met at every corner and crossing (92 degrees at worst); start-up open
    * - DR3
      - A flat error survives the TC trim. The core amplifier's offset, the summing amplifier's offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
@@ -68,7 +69,7 @@ list says why.
      - The start-up compares the two ends of R0 and holds on until the diodes carry current.
      - ``startup`` at both temperature ends of every corner, and the planted fault that cuts the start-up branch.
        The runs with the core amplifier's offset forced to three sigma were block runs of the core and are not kept.
-     - open at slow_cold, 125 C
+     - one rise at every corner and crossing; settling within 100 us open; the cut start-up fails main_corners
    * - DR8
      - A fit on V1 to V3 alone is blind to the summing amplifier's gain loss over temperature, the weights' TC and switch leakage.
      - medium
@@ -81,7 +82,8 @@ list says why.
      - high
      - PG and PC are referenced to VDD (the core amplifier drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
-     - line met (0.36 mV at worst); supply rejection open at 29.7 dB (design notes)
+     - line met (0.50 mV at worst, fs at 1.62 V, -40 C); supply rejection met at every corner, 39.2 dB at sf,
+       1.62 V, -40 C open
    * - DR10
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
@@ -112,7 +114,8 @@ list says why.
        their wells on their own sources. The drawn core gets a budget of 2 fF from VDD to INN over all codes.
      - ``psrr`` at every corner, at the default codes and with every switch closed (the worse is printed). The
        extracted core is not built yet, so the layout budget is on the pending list.
-     - open
+     - met: 0.11 fF between the drawn wires (row inn_coupling); supply rejection at the worst code pair met at
+       every corner
    * - DR14
      - A step measured only at the trimmed codes passes a ladder whose large segment is wrong.
      - high
@@ -134,23 +137,27 @@ list says why.
      - high
      - The network generator writes Magic's perimeter figure for poly (55.27 aF/um an edge, half at each end) for every
        unit it writes, into ip/fringe.spice at the top level, since a drawn cell may hold no ideal capacitor. The
-       hand-written strings carry it beside each unit.
+       hand-written strings carry it beside each unit. Rg's foot moved to a 7/16 tap of the NA string (41.9 to
+       12.6 MOhm) and Cf to 22 um a side, which matches the lead to INN's pole.
      - ``startup`` and ``loop_sum`` at every corner and crossing, with the estimate in every run.
-     - open
+     - summing loop margin met at every corner and crossing (92 to 113 degrees); start-up open
    * - DR17
      - The core amplifier's pair has 71 mV across it at fs, 1.62 V, 125 C. VREF droops 4.6 mV from 80 to 125 C and
        the trimmed TC is 34 ppm/C.
      - high
-     - Not yet mended; the pending list says what stays open.
+     - The core amplifier's pair is two stacks of 2 x 55/20 a side on loads of 4 x 32/5, and its tail and
+       second-stage load take a bias of their own (G2), so the pair keeps at least 0.21 V at fs, 1.62 V, 125 C.
      - ``trim``, ``codes``, ``startup`` and ``psrr`` at fs and sf at 1.62 V (``make crossings``).
-     - open
+     - met at every crossing: trimmed TC 3.2 ppm/C at fs, 1.62 V (``make crossings``)
    * - DR18
      - At slow_cold, 125 C start-up overshoots to 1.28 V, collapses at 30 us and needs a second kick.
      - high
-     - Not yet mended; the pending list says what stays open.
+     - The core amplifier's load has its own bias with no loop through the core, a follower lifts the pair's tail
+       during the kick, and the summing amplifier's output sinks and PMOS bias are fast enough that VREF no longer
+       slams the rail and kicks the core a second time.
      - ``startup`` at both temperature ends of every corner and crossing, rows ``startup_once`` and ``startup_mc``
        (20 samples at tt), the aims ``startup_aim`` and ``startup_overshoot``.
-     - open
+     - one rise at every corner and crossing; settling within 100 us open (Rf Cf of the network)
    * - DR19
      - The VREF-only fit treats the 1/R ladders as linear in code. A die at A2 code 3 got code 1, one at code 1 was
        refused, and a sample trimmed to A2 code 9 was predicted at 0.34 ppm/C and measured 6.36 ppm/C.
@@ -160,34 +167,38 @@ list says why.
        refused.
      - Fit tests on a table with the real 1/R steps (dies at codes 1, 3 and 30, a margin that must be refused, a
        column in kelvin). Rows ``tc_prediction`` and ``tc_prediction_mc`` (measured against predicted TC, 1 ppm/C).
-     - open
+     - fit tests pass and tc_prediction is met at every corner; tc_prediction_mc open (uneven code steps under
+       mismatch, design notes)
    * - DR20
      - The level spreads more after trim (sigma 12.1 mV, 11.5 mV on a second seed) than before (8.6 mV).
      - high
-     - Not yet mended; the pending list says what stays open.
+     - R1 and R0 units of 5.6 by 77.44 um, four times the area, and k centred again.
      - ``trim`` on 20 samples of two seeds (row ``vref_trim_mc`` and ``make level``), and the level budget in the
        design notes.
      - open
    * - DR21
      - The ladders' spans were judged against mismatch at tt only, and one sample of a second seed needed A3 code 29.
      - medium
-     - Not yet mended; the pending list says what stays open.
+     - Rows for both spans with 20 samples at the skewed corners.
      - Rows ``a2_span_mc_corners`` and ``a3_span_mc_corners`` (20 samples at slow_cold and fast_hot), and
        ``lsb_every_code`` at every corner.
      - open
    * - DR22
      - The ladder wells' junctions, left out of the netlist, leak into INN at 125 C and move VREF by 0.2 to 1.0 mV.
      - medium
-     - Not yet mended; the pending list says what stays open.
+     - benches/wells.spi adds the junctions, with their drawn areas, to every DC sweep (trim, codes, draw), from
+       the kit's cards with the ngspice library's series resistance, since the combined card's loses current.
      - ``trim`` and ``codes`` at fast_hot with the junctions.
-     - open
+     - met: at 125 C VREF moves by -0.14 mV at the default codes and by at most -0.59 mV (A2 code 31), and
+       every row holds with the junctions
    * - DR23
      - Supply ripple enters inside the summing loop and rises 20 dB a decade from 300 Hz.
      - high
-     - Not yet mended; the pending list says what stays open.
+     - The ladders' switch drivers run from VGATE, a low-pass of VDD (20 pF), and the summing amplifier biases itself
+       from NBF, a low-pass of NBIAS, each bypassed during power-up.
      - ``psrr`` at every corner and crossing at the default codes, with every switch closed and at the worst code,
-       which one run over all codes at tt found (doc/records/psrr_codes_tt.txt).
-     - open
+       which one run over all 1024 code pairs at tt found (24 and 24, ``make psrr-codes``).
+     - met at every corner (43.8 dB at fast_hot, worst code pair included); 39.2 dB at sf, 1.62 V, -40 C open
    * - DR24
      - The top level was wired in four places, and ``make signoff`` stopped at the first configuration that failed.
      - medium

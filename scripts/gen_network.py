@@ -187,9 +187,8 @@ def trim_ladder(name, step_kohm):
             "* sits on MB and its deep n-well on MA, so every junction is reverse biased by no more than the",
             "* ladder's drop, and what leaks stays inside the ladder. With the well on MA, the junctions",
             "* below it were forward biased by up to about 80 mV, and their current at 125 C reached INN.",
-            "* The junctions of the well itself are left out of this netlist, since the kit's pw2dn diode",
-            "* model stalls the transient (2879 time points against 101 for the first 3 us of power-up at",
-            "* tt). benches/wells.spi holds them for DC benches.",
+            "* The well's own junctions are left out of this netlist, since the extraction gives the deep",
+            "* n-well no device. benches/wells.spi holds them with the drawn areas for every bench.",
             "",
             f".ends trim_ladder_{name}", ""]
     return "\n".join(out)
