@@ -354,14 +354,22 @@ Copy of R2 in the Rg path                                 0.055 %            -2.
 ========================================================  =================  ====================
 
 Counting the NB string and the copy of R3 like their partners, the sum of squares is 7.5 mV. The trim bench on
-20 samples (seed 1) gave a sigma of 7.74 mV after trim, from 0.9850 to 1.0134 V, and 6.67 mV before. The pair is
-now the largest term.
+20 samples (seed 1, schematic, before the wells) gave a sigma of 7.74 mV after trim, from 0.9850 to 1.0134 V, and
+6.67 mV before. The pair is
+now the largest term. With the wells' junctions in every
+bench and the drawn cells extracted, ``make level`` (seed 2, doc/records/level_seed2.txt) gives a trimmed sigma of
+10.6 mV (0.9835 to 1.0181 V) against 8.2 mV before trim. We think the growth after trim comes from the same uneven code
+steps that the prediction row shows (below): a mismatch between a ladder segment and its copy moves k with the
+code, and the trim then lands on a level that the fit cannot see. With wider ladder units (scratch copy, same seed)
+the trimmed level spread over 0.9897 to 1.0173 V. The 7.5 mV aim is not met.
 
 Uneven code steps under mismatch
 --------------------------------
 
 The trim bench on 20 samples of seed 2 at tt found 6 samples whose trimmed TC missed the fit's prediction by more
-than 1 ppm/C, the worst by 4.45 ppm/C (A2 code 19, A3 code 14). Nominal runs miss by at most 0.9 ppm/C. A scan
+than 1 ppm/C, the worst by 4.45 ppm/C (A2 code 19, A3 code 14, schematic, before the wells). With the wells and the
+drawn cells extracted, 9 samples of seed 2 (worst 4.84 ppm/C, ``make level``) and 5 of seed 1 (worst 7.57 ppm/C, CI)
+miss. Nominal runs miss by at most 0.9 ppm/C. A scan
 of one sample's A3 codes showed uneven steps of the VREF slope over -40 to 125 C (-0.69, -0.40, -0.68, -1.27,
 -0.66 and -0.38 mV from code 12 to 18) where the nominal die steps evenly by about -0.6 mV. Scratch copies of the
 kit's device subcircuits with the mismatch term of one group set to zero, every other draw kept, located it. The

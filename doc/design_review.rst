@@ -36,7 +36,7 @@ list says why.
      - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
        strings and R0 needed 0.2 % units: with 1.8 % units the A3 fit left its ladder on 18 of 20 samples.
      - ``trim`` with 20 samples (``vref_trim_mc`` and the untrimmed sigma beside it).
-     - met, 0.979 to 1.029 V over 20 samples, so the worst sample has under 1 mV to spare
+     - met, 0.985 to 1.009 V over 20 samples of seed 1 and 0.984 to 1.018 V over seed 2
    * - DR4
      - A switched segment in R2 moves w1 by only beta of its step, so a code step moved the trimmed level by up to
        30 mV, and the first spans gave 5.2 ppm/C a step.
@@ -175,14 +175,16 @@ list says why.
      - R1 and R0 units of 5.6 by 77.44 um, four times the area, and k centred again.
      - ``trim`` on 20 samples of two seeds (row ``vref_trim_mc`` and ``make level``), and the level budget in the
        design notes.
-     - open
+     - vref_trim_mc met; trimmed sigma 7.4 mV (seed 1) and 10.6 mV (seed 2, ``make level``) against the
+       7.5 mV aim, open (uneven code steps under mismatch, design notes)
    * - DR21
      - The ladders' spans were judged against mismatch at tt only, and one sample of a second seed needed A3 code 29.
      - medium
      - Rows for both spans with 20 samples at the skewed corners.
      - Rows ``a2_span_mc_corners`` and ``a3_span_mc_corners`` (20 samples at slow_cold and fast_hot), and
        ``lsb_every_code`` at every corner.
-     - open
+     - met: with 20 samples at slow_cold and fast_hot the fit keeps 6.4 LSB (A2) and 8.5 LSB (A3) from the
+       ladders' ends, and lsb_every_code is 4.66 ppm/C at worst (slow_cold)
    * - DR22
      - The ladder wells' junctions, left out of the netlist, leak into INN at 125 C and move VREF by 0.2 to 1.0 mV.
      - medium

@@ -18,7 +18,7 @@ xmt PG GM SG VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.5
 xrg SG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.69 $ degeneration halves the loop gain
 crga SG VSS 0.2233f
 
-* A1 tail and input pair
+* Core amplifier tail and input pair
 * The pair's n-well sits on TAIL. On VDD, its gate-to-well capacitance put VDD
 * ripple on TAPA and TAPB, and A2 returned it at VREF times its noise gain.
 * Each side is two stacks of two 55 / 20 units, which is 110 / 40. The low
@@ -34,7 +34,7 @@ xpb2 PB1 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 
 xpb3 D1 TAPB PB2 TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
 xpb4 PB2 TAPB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=55 l=20 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ offset
 
-* A1 load and second stage
+* Core amplifier load and second stage
 * Each load is four 32 / 5 units in parallel. Its area sets the offset, and
 * the wide W/L keeps its VGS low, since the pair has no body effect to lift TAIL.
 xna1 O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ offset
@@ -109,7 +109,7 @@ xsu1 S2 NBIAS SU1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 xsu2 SU1 NBIAS SU2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, the w=0.42 bin fails at ss
 xsu3 SU2 NBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak
 
-* While S2 is high, PG and PC are pulled down and TAPA is lifted so that A1
+* While S2 is high, PG and PC are pulled down and TAPA is lifted so that the core amplifier
 * pushes the current up whatever its offset. TAIL is lifted too, since the
 * pair's gate capacitance on TAIL would hold the pair off for microseconds.
 xk1 PG S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick

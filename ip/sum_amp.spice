@@ -1,4 +1,4 @@
-* GLOV summing amplifier A2, folded cascode and class-A output stage
+* GLOV summing amplifier, folded cascode and class-A output stage
 .subckt sum_amp VDD VSS NBIAS INP INN VREF
 * Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
 * each end) beside it, since the kit's model gives only the area part.

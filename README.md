@@ -7,74 +7,93 @@ V2 and V3, and the summing amplifier forms
     VREF = k (V1 + A2 (V3 - V1) + A3 (V1 - V2))
 
 where V1 - V2 is PTAT and V3 - V1 holds the T ln T term. Two 5-bit ladders set A2 and A3, and the trim fit picks
-their codes by least squares over temperature. Once the codes cancel both terms, VREF is k V_GO, so the TC trim sets
-the level too. The supply is 1.62 to 1.98 V, the range -40 to 125 C and the load 10 pF.
+their codes from VREF over temperature. Once the codes cancel both terms, VREF is k V_GO, so the TC trim sets the
+level too. The supply is 1.62 to 1.98 V, the range -40 to 125 C and the load 10 pF.
 
 ```
- VDD ─┬─────────────────────┬──────────────────────────────────┬──────────────
+ VDD ─┬──────────────────────┬──────────────────────────────────┬──────────────────────
       │ PG, PC               │ PG, PC                           │ NBIAS
-  ptat_core               pnp_array                          sum_amp (A2)
-  A1, R0, start-up,       M1 ─ NA = V1 ─ group 1 (2 units)    INP ◄── TAPA
-  cascode and A2 bias     M2 ─ NB ─ R0 ─ NE2 = V2 ─ group 2   INN ◄── sum_net ◄── NE2, N3
-      ▲ TAPA ▲ TAPB       M3 ─ N3 = V3 ─ group 3 (2 units)     │        R2, R3, Rg, Rf, Cf
-      │      │                                                 │        trim_ladder A3 (in R2)
-  ztc_gen: R1 strings from NA and NB to VSS, tapped at 0.625   │        trim_ladder A2 (in R3)
-                                                               VREF ── 10 pF
+  ptat_core               pnp_array                          sum_amp
+  core amplifier, R0,     M1 ─ NA = V1 ─ group 1 (2 units)    INP ◄── TAPA
+  start-up, cascode and   M2 ─ NB ─ R0 ─ NE2 = V2 ─ group 2   INN ◄── sum_net ◄── NE2, N3, FOOT
+  summing amplifier bias  M3 ─ N3 = V3 ─ group 3 (2 units)     │        R2, R3, Rg, Rf, Cf
+      ▲ TAPA ▲ TAPB                                            │        trim_ladder_a3 (in R2)
+      │      │                                                 │        trim_ladder_a2 (in R3)
+  ztc_gen: R1 strings from NA and NB to VSS, tapped at 0.625,  │
+           and FOOT at 7/16 of the NA string for Rg            VREF ── 10 pF
 ```
 
-A1 holds TAPA equal to TAPB, so the diodes carry V_T ln 6 / R0 and the R1 strings add V_BE / R1. With R1/R0 = 16
-the branch current is flat to first order (19.70, 19.94 and 19.79 uA at -40, 25 and 125 C in the branch bench at
-tt). M3 copies half of it into group 3. A2 takes TAPA (0.625 V1) as its non-inverting input, so it adds no draw on
-the diodes.
+The core amplifier holds TAPA equal to TAPB, so the diodes carry V_T ln 6 / R0 and the R1 strings add V_BE / R1.
+With R1/R0 = 16 the branch current is nearly flat over temperature. M3 copies half of it into group 3. The summing
+amplifier takes TAPA (0.625 V1) as its non-inverting input, so it adds no draw on the diodes. Rg returns to FOOT
+rather than VSS, which shortens it about three times and with it the slowest mode of the network. The ladders'
+switch drivers run from a filtered copy of VDD, and the summing amplifier biases itself from a filtered copy of NBIAS,
+so that supply ripple stays out of the summing loop. Both filters are bypassed during power-up.
 
 | Block | File | Ports |
 |---|---|---|
 | PTAT core | ip/ptat_core.spice | VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM |
-| ZTC generator | ip/ztc_gen.spice | VSS NA NB TAPA TAPB |
-| PNP array | ip/pnp_array.spice | VDD VSS PG PC NA NB NE2 N3 |
+| ZTC generator | ip/ztc_gen.spice | VSS NA NB TAPA TAPB FOOT |
+| PNP array (drawn) | ip/pnp_array.spice | VDD VSS PG PC NA NB NE2 N3 |
 | Summing amplifier | ip/sum_amp.spice | VDD VSS NBIAS INP INN VREF |
-| Summing network | ip/sum_net.spice (generated) | VSS INN VREF X2 G2 X3 G3 |
-| Trim ladder | ip/trim_ladder.spice (generated) | VDD VSS B0 .. B4 MA MB GA |
+| Summing network (generated, drawn) | ip/sum_net.spice | VSS INN VREF X2 G2 X3 G3 FOOT |
+| A2 and A3 ladders (generated, drawn) | ip/trim_ladder_a2.spice, ip/trim_ladder_a3.spice | VDD VSS B0 .. B4 MA MB GA |
 | Top level | ip/glov.spice | VDD VSS VREF A2_0 .. A2_4 A3_0 .. A3_4 |
 
-A1O and GM of the core are joined in the top level. They are the core loop's probe point. scripts/gen_network.py
-writes the summing network, the ladder and the ladders' code table (ip/ladders.toml).
+A1O and GM of the core are joined in the top level and are the core loop's probe point. scripts/gen_network.py
+writes the summing network, both ladders, their code table (ip/ladders.toml) and the resistor fringe estimate
+(ip/fringe.spice). scripts/draw_core.py draws the PNP array with its mirror legs, the summing network and both
+ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_layout.png shows the drawn core.
 
 ## Results
 
-Every figure is from the schematic of the whole circuit, with the kit's models, junction areas and estimated wire
-loads. They come from one run of `signoff run signoff/glov.toml` (the run that CI makes), which leaves its full table
-in build/signoff/glov/spec/table.md. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors
-and capacitors) and fast_hot (ff, 1.98 V, 125 C, low resistors and capacitors); rows marked "20 samples" draw 20
-fixed-seed mismatch samples at tt.
+The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`, on a clean clone at
+commit e3be855), whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
+network and both ladders) are extracted, with the resistor fringe estimate and the ladder wells' junctions beside
+them, and the core, the R1 strings and the summing amplifier are simulated from their netlists with junction areas
+and estimated wire loads. signoff labels such a row "schematic", since the whole circuit is not drawn. The corners
+are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 125 C,
+low resistors and capacitors). Rows with 20 samples draw fixed-seed mismatch at tt unless they say otherwise. The
+crossings come from `make crossings` (doc/records/crossings.txt).
 
-| Figure | Bench | Worst over the corners | Limit |
-|---|---|---|---|
-| VREF after power-up, default codes | main | 1.0032 V at tt, 1.0032 to 1.0043 V over the corners | 0.970 to 1.030 V |
-| Box TC after trim, -40 to 125 C | trim | 2.70 ppm/C (tt), 0.83 at best | 20 ppm/C |
-| VREF at 27 C after trim, 20 samples | trim | 0.9794 to 1.0291 V | 0.970 to 1.030 V |
-| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 8.6 mV | reported |
-| TC step of one code at the trimmed codes | trim | A2 2.92, A3 3.64 ppm/C | 5 ppm/C |
-| Largest TC step between adjacent codes | codes | 4.63 ppm/C (slow_cold) | 5 ppm/C |
-| Fitted coefficient from the ladder ends | trim | A2 12.6, A3 13.5 LSB; 20 samples 7.0 and 7.2 LSB | 1 LSB |
-| Line regulation, 1.62 to 1.98 V | line | 0.36 mV (slow_cold, -40 C) | 2 mV |
-| Supply rejection at 10 kHz | psrr | 29.7 dB (fast_hot), not met | 40 dB |
-| Start-up after a 10 us ramp, to 1 % | startup | 111 us (slow_cold, 125 C), not met; 55 to 98 us elsewhere | 100 us |
-| Phase margin, core loop | loop_core | 59.2 deg (fast_hot) | 50 deg |
-| Phase margin, summing loop | loop_sum | 75.9 deg (fast_hot) | 50 deg |
-| Supply current, tt | iq | 88.9 uA | 120 uA |
-| Largest draw on a diode, -40 to 125 C | draw | 1.46 % (slow_cold) | 2 % |
-| Output noise at 1 kHz | noise | 3.09 uV/rtHz at tt, 2.81 to 3.43 over the corners | reported |
+| Figure | Bench | Worst, where | Limit | Status |
+|---|---|---|---|---|
+| VREF after power-up, default codes | main | 1.0020 V, fast_hot | 0.970 to 1.030 V | met |
+| Box TC after trim, -40 to 125 C | trim | 2.08 ppm/C, tt | 20 ppm/C | met |
+| Box TC after trim at tt | trim | 2.08 ppm/C | 8 ppm/C | met |
+| VREF at 27 C after trim, 20 samples | trim | 0.9849 V, sample 11 | 0.970 to 1.030 V | met |
+| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 6.7 mV | reported | |
+| TC step of one A2 code at the trimmed codes | trim | 3.07 ppm/C, tt | 5 ppm/C | met |
+| TC step of one A3 code at the trimmed codes | trim | 3.73 ppm/C, fast_hot | 5 ppm/C | met |
+| Largest TC step between adjacent codes | codes | 4.66 ppm/C, slow_cold | 5 ppm/C | met |
+| Fitted A2 from the ladder's nearer end | trim | 11.1 LSB, fast_hot | 1 LSB | met |
+| Fitted A3 from the ladder's nearer end | trim | 13.1 LSB, tt | 1 LSB | met |
+| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 6.4 LSB, A3 8.5 LSB, fast_hot | 1 LSB | met |
+| Predicted against measured trimmed TC | trim | 0.12 ppm/C, tt | 1 ppm/C | met |
+| The same, 20 samples | trim | 7.57 ppm/C, sample 9 | 1 ppm/C | open |
+| Line regulation, 1.62 to 1.98 V | line | 0.37 mV, slow_cold, -40 C | 2 mV | met |
+| Supply rejection at 10 kHz, worst of three code cases | psrr | 43.8 dB, fast_hot | 40 dB | met (39.2 dB at sf, 1.62 V, -40 C open) |
+| Start-up after a 10 us ramp, to 1 % | startup | 106.2 us, slow_cold, 125 C | 100 us | open |
+| Start-up, 20 samples at both ends | startup | 106.3 us, 125 C | 100 us | open |
+| Rises of VREF through half its value | startup | 1 | 1 | met |
+| Phase margin, core loop | loop_core | 67.2 deg, fast_hot | 50 deg | met |
+| Phase margin, summing loop | loop_sum | 101.0 deg, slow_cold | 50 deg | met |
+| Supply current | iq | 88.4 uA, tt | 120 uA | met |
+| Largest draw on a diode, -40 to 125 C | draw | 1.42 %, slow_cold | 2 % | met |
+| Capacitance from INN to VDD and the gate lines, drawn wires | coupling | 0.116 fF, slow_cold | 2 fF | met |
+| Output noise at 1 kHz | noise | 3.53 uV/rtHz, fast_hot | reported | |
 
-Supply rejection and start-up at slow_cold, 125 C are not met yet, and the drawn core, the real-number model and
-the datasheet are not built yet. signoff/pending lists each of them with its reason, doc/design_notes.rst says what
-failed on the way and why, and doc/design_review.rst holds the review of the plan. The codes bench's record of every
-code at tt is in doc/records/ladder_codes_tt.txt (`make ladder-codes`).
+The draw row of the drawn core alone (`signoff run signoff/core.toml`) is 1.42 % at slow_cold, with DRC clean, LVS
+matched and both planted layout faults caught (SIGNOFF PASS core). `make level` gives a trimmed sigma of 10.6 mV on
+seed 2 (doc/records/level_seed2.txt), against 7.4 mV on the seed of the CI run. The real-number model and the
+datasheet are not built yet. signoff/pending lists each open item with its reason, doc/design_notes.rst says what
+failed on the way and why, and doc/design_review.rst holds the review of the plan and of the first circuit.
 
 ## Use
 
-On a fresh machine with ngspice, Python 3.11 and the SKY130 kit under PDK_ROOT, trim the typical corner and print
-VREF over temperature at the default and the trimmed codes, the codes and the TC:
+On a machine with ngspice, Python 3.11 with numpy, KLayout's Python module under $PYTHON_EXE and the SKY130 kit
+under PDK_ROOT, build the generated netlists and the drawn core, trim the typical corner and print VREF over
+temperature at the default and the trimmed codes:
 
     make trim
 
@@ -83,20 +102,23 @@ pending list):
 
     make test
 
-`.ci/run` installs what these need and calls `make test`.
+`.ci/run` installs what these need and calls `make test`. The records in doc/records come from `make crossings`,
+`make level`, `make psrr-codes` and `make ladder-codes`.
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every figure against the
-specification. Only a last line of SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list.
+specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list (signoff/pending), which CI prints.
 
 ## Trim on a real die
 
 The top cell has no pins on V1, V2 or V3, so the trim fit works from VREF alone. At each temperature, VREF is measured
 at the default codes (16 and 16), with the A2 code moved by 8 and with the A3 code moved by 8. The differences give
-the two basis curves, and the fit returns the codes and the predicted TC:
+the two basis curves, which the fit divides by the coefficient step that the ladder table gives for each move. It
+solves for A2 and A3 and takes the nearest code of each from the table:
 
     python3 -m glovtrim fit table.csv --ladders ip/ladders.toml --step 8
 
 The table has the columns temp_c, vref, vref_a2 and vref_a3. The fit refuses a table with a missing, repeated or
-unreadable temperature, fewer than five points, a span under 100 C, or a coefficient outside a ladder's span. The trim bench uses the
-same path. A table of V1, V2 and V3 (columns v1, v2, v3) is also accepted, for block runs.
+unreadable temperature, a temperature outside -55 to 150 C (a column in kelvin, for example), fewer than five
+points, a span under 100 C, or a coefficient beyond either end of a ladder. The trim bench uses the same path. A
+table of V1, V2 and V3 (columns v1, v2, v3) is also accepted, for block runs.
