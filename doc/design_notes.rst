@@ -361,7 +361,8 @@ bench and the drawn cells extracted, ``make level`` (seed 2, doc/records/level_s
 10.6 mV (0.9835 to 1.0181 V) against 8.2 mV before trim. We think the growth after trim comes from the same uneven code
 steps that the prediction row shows (below): a mismatch between a ladder segment and its copy moves k with the
 code, and the trim then lands on a level that the fit cannot see. With wider ladder units (scratch copy, same seed)
-the trimmed level spread over 0.9897 to 1.0173 V. The 7.5 mV aim is not met.
+the trimmed level spread over 0.9897 to 1.0173 V. The CI run's seed gives 7.4 mV after trim, so the 7.5 mV aim is
+met on one seed and missed on the other.
 
 Uneven code steps under mismatch
 --------------------------------
