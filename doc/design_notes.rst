@@ -312,10 +312,11 @@ follows the transistors and Cf the MIM corner. The doublet and Rf Cf now set the
 Ladder wells
 ------------
 
-The junctions of the ladders' isolated wells are kept out of the ladder cells, since the kit's pw2dn model stalls
-the transient (the first 3 us of power-up at tt took 2879 time points with it and 101 without). benches/wells.spi
-holds them as a subcircuit (ladder_wells), which the trim and codes sweeps and the draw bench instantiate on their
-own hierarchical nets. The areas and perimeters are measured from the drawn ladders: 357.67 um2 and 80.72 um for the
+The junctions of the ladders' isolated wells are kept out of the ladder cells, since the extraction gives the deep
+n-well no device and LVS would not match them. The kit's pw2dn subcircuit also stalled the transient (the first 3 us
+of power-up at tt took 2879 time points with it and 101 without). benches/wells.spi
+holds them as a subcircuit (ladder_wells), which the benches' shared top levels instantiate on their hierarchical
+nets. The areas and perimeters are measured from the drawn ladders: 357.67 um2 and 80.72 um for the
 p-well on MB, 481.28 um2 and 92.16 um for the deep n-well's outline against the substrate.
 
 A first scratch op at tt, 125 C with the kit's subcircuits moved VREF by 7 mV and showed 2.0 and 2.7 nA through
@@ -329,8 +330,9 @@ With the junctions, VREF at 125 C moves by -0.14 mV at the default codes at tt (
 all codes by +0.17 mV (A2 code 0) to -0.59 mV (A2 code 31) at tt, and by -0.09 to -0.25 mV over the A3 codes
 (trim, codes and draw benches at tt and fast_hot, with and without the junctions). The p-well's junction to the
 deep n-well gives most of it, since its reverse bias is the ladder's own drop and follows the code. A third of
-the p-well's area would bring the spread near 0.3 mV. The startup bench does not run with the junctions (time step
-too small at 0.7 us and 6.7 us at tt), so the transient benches leave them out.
+the p-well's area would bring the spread near 0.3 mV. With the kit's subcircuits the startup bench stopped on a time
+step too small at 0.5 us. With the corrected cards it runs, and start-up at tt moves by 0.1 us, so every bench now
+takes the junctions from the shared top levels (benches/fixture.spi and benches/probed.spi).
 
 Level budget
 ------------
