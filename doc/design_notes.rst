@@ -404,3 +404,25 @@ crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw
 rows miss. Start-up takes up to 112.6 us (sf, 125 C), for the reason given under start-up. Supply rejection at sf,
 -40 C is 39.2 dB, where the core's PG and PC follow VDD less well, and the other eleven cases give 42.7 to 46.2 dB.
 Both stay on the pending list. doc/records/crossings.txt holds the tables of the last run.
+
+Real-number model
+-----------------
+
+The model (model/glov_model.sv) solves the same circuit as the transistors at each temperature: the diode law of each
+group at the current that it carries, the core loop that holds TAPB at TAPA less the core amplifier's offset, both R1
+strings with Rg's current into FOOT, and KCL at INN with the summing amplifier's offset and loss of gain. The model
+bench (benches/model.py) takes its parameters from three block runs through the corner's header and cell netlists:
+the PNP array with its legs off and each group's emitter current forced at 6 to 14 uA, the core with its strings,
+the array and the summing amplifier closed by an ideal feedback of 1/23 at two set points and three supplies, and
+the summing network with both ladders and their wells at all 64 codes, its ports held at the core run's voltages.
+
+Two things were missed in the first cut. The ladder paths were fitted as a base plus one part a bit, which left
+4.9 kOhm of residue in the A2 path at 125 C. The main switches' junctions sit a few tens of millivolts reverse-biased
+in the ladder's well, so they act as conductances that shunt the segments, in a pattern that depends on every bit and
+grows like a junction's saturation current. Each code now carries its own leak, and the residue is 25 Ohm. Then the
+model read 0.23 mV low at 125 C. The deep n-wells of both ladders draw about 5 nA each from NE2 and N3 at 125 C,
+which lowers V2 and V3 by about 12 uV and raises VREF. The network run measures that current at MA, and the model
+takes it off the group currents. At tt the model then meets the transistors within 0.017 mV at every point and
+0.20 ppm/C in TC at the trimmed codes, which it finds itself (17 and 18, the same as the trim bench). The three
+corners give 0.016 to 0.034 mV and 0.12 to 0.22 ppm/C (``signoff sim signoff/glov.toml model --corner
+tt,slow_cold,fast_hot``).
