@@ -134,8 +134,20 @@ Both paths are now filtered, and each filter is shorted during power-up so that 
 
 The bench gives 46.3, 44.4 and 44.5 dB at tt, fast_hot and slow_cold. Six other codes at fast_hot, from (1, 30) to
 (31, 31), gave 44.6 to 47.3 dB. The crossings give 42.5 to 46.0 dB, except sf at 1.62 V and -40 C (39.6 dB) and fs
-at 1.62 V and 125 C (39.1 dB). There, holding the switch gates and NBF still changes little, while holding PG and
-PC to VDD gives 48.1 dB, so the path left is the core's tracking of VDD.
+at 1.62 V and 125 C (39.1 dB). There, holding the switch gates and NBF still changed little, and a first scratch run
+that held PG and PC to VDD gave 48.1 dB, so the core's tracking of VDD was taken for the path left.
+
+A later split did not bear that out. We fed each block's supply pin from its own quiet source at sf, 1.62 V and
+-40 C (codes 24 and 24), and since the run is linear the parts add. The summing amplifier's own supply pin gave
+-38.9 dB there, against -49 dB or less at every other corner, and the core's part (-42.0 dB) partly cancelled it,
+so holding PG and PC to VDD made the figure worse (37.9 dB). The amplifier's tail cascode had only 22 mV over its
+saturation voltage at that crossing, so the node between the tail source and its cascode followed VDD at -18.6 dB
+and the tail current followed VDD. The 0.31 V under the pair's tail is shared by the source and the cascode in the
+ratio that the drop across xrpc sets, and that drop scales with the current that the core hands over on NBIAS. The
+NBIAS leg now carries 1.8 uA instead of 2 uA (1.7 uA was tried first and cost start-up time). The cascode then has
+43 mV of margin, the crossing gives 41.4 dB, and the other corners and crossings give 43.1 to 48.2 dB
+(``signoff sim benches/crossings.toml psrr --corner sf_low,fs_low,ss_low,ff_low --at temp=-40,125`` and the psrr
+bench at the three corners at both ends).
 
 Start-up
 --------
@@ -188,6 +200,15 @@ approach at slow_cold. An extra 0.1 pF from VREF to INN (scratch only) brought t
 overshoot under 1.5 % everywhere, but slow_cold to 106 and 115 us. With the lead matched, Rf Cf is close to the
 network's resistance at INN times the pair's input capacitance, so only a lower network impedance or a smaller pair
 can make it shorter, and the row stays open on that.
+
+With the lower NBIAS current of the supply rejection fix, the summing amplifier came up later and slow_cold at
+125 C took 111 us. A follower on S2 (xk7) now lifts NBIAS during the kick, so the amplifier is biased when the core's
+current reaches the diodes. The startup bench then gives 80 to 106 us at the corners (96.0 and 80.0 us at tt, 97.2
+and 106.0 us at slow_cold, 79.8 and 88.2 us at fast_hot, at -40 and 125 C) and 86 to 106 us at the crossings, with
+one rise everywhere, and 76.4 to 99.0 us over the 20 samples of the CI seed at tt. A stronger follower biases the
+amplifier during the ramp, and VREF kicks up before the core runs, to 0.49 V at tt, 125 C for a 0.7/1 device, which
+is close to the half-value where a second rise is counted. The 0.42/1.5 device peaks at 0.445 V. Only slow_cold at
+125 C misses the 100 us row now.
 
 Fringe capacitance of the resistor bodies
 -----------------------------------------

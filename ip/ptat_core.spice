@@ -85,11 +85,13 @@ xrb5 RB4 RB VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ sets VDS of the M legs
 crb5a RB4 VSS 5.546f
 crb5b RB VSS 5.546f
 xcb PC PC RB VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode density at 1 uA
-xnpc PC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+xnpc PC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.09 l=4 ad=0.316 as=0.316 pd=2.76 ps=2.76 $ 1 uA
 
 * NBIAS leg
-xmnb XN PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xcnb NBIAS PC XN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode density
+* The summing amplifier's currents are copies of this one. At 2 uA its tail cascode
+* left saturation at sf, 1.62 V, -40 C, and the tail current then followed VDD.
+xmnb XN PG VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=16 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 1.8 uA
+xcnb NBIAS PC XN VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ cascode density
 xnb NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ summing amplifier reference
 
 * start-up
@@ -99,7 +101,7 @@ xnb NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 * against 37 to 63 mV once the core runs.
 xsa S2 NB ST VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.4 mV offset
 xsb SD NE2 ST VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1.5 times xsa
-xst ST NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
+xst ST NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.18 l=4 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ 2 uA
 xsl1 S2 SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vth for headroom, area for offset
 xsl2 SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vth for headroom, area for offset
 
@@ -108,6 +110,13 @@ xsl2 SD SD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 xsu1 S2 NBIAS SU1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, low Vth so S2 rises early at ss -40 C
 xsu2 SU1 NBIAS SU2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, the w=0.42 bin fails at ss
 xsu3 SU2 NBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak
+
+* NBIAS lift
+* While S2 is high, a follower lifts NBIAS so that the summing amplifier is biased
+* when the core's current reaches the diodes rather than some microseconds later.
+* A stronger follower biases it during the ramp, and VREF then kicks up to nearly
+* half its value before the core runs.
+xk7 VDD S2 NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once S2 is low
 
 * While S2 is high, PG and PC are pulled down and TAPA is lifted so that the core amplifier
 * pushes the current up whatever its offset. TAIL is lifted too, since the

@@ -65,7 +65,7 @@ module glov_model
   always @(temp_c, vdd, a2_code, a3_code) begin : evaluate
     real temp_k, dt, dv;
     real r_top, r_mid, r_bottom, r_string_b, beta_b, r0, vos_core, mirror_1, mirror_3, vos_sum, inverse_gain;
-    real g_a2, g_a3, g_copy, g_f, g_g, well_a2, well_a3;
+    real g_a2, g_a3, g_copy, g_f, g_g, w2, w3, w_foot, w_inn, well_a2, well_a3;
     real i1, i2, i3, i_string_a, i_foot, i_r0, i_m2, i_a2, i_a3;
     real v_tapa, v_foot, v_nb, v_inn, v_out, v_last;
 
@@ -92,6 +92,10 @@ module glov_model
     g_copy = 1.0 / path_ohm(PATH_A2_COPY, a2_code, dt, temp_k) + 1.0 / path_ohm(PATH_A3_COPY, a3_code, dt, temp_k);
     g_f = 1.0 / `DRIFT(R_F, dt, dv);
     g_g = 1.0 / `DRIFT(R_G, dt, dv);
+    w2 = g_a3 / g_f;
+    w3 = g_a2 / g_f;
+    w_foot = g_g / g_f;
+    w_inn = 1.0 + (g_a2 + g_a3 + g_copy + g_g) / g_f;
     well_a2 = WELL_A2_CURRENT * leak_shape(WELL_A2_EG, temp_k);
     well_a3 = WELL_A3_CURRENT * leak_shape(WELL_A3_EG, temp_k);
 
@@ -117,12 +121,13 @@ module glov_model
       i_m2 = i_r0 + v_nb / r_string_b;
 
       // KCL at INN, which the summing amplifier holds at TAPA
+      // With INN and FOOT written in V1 this is VREF = w1 V1 - w2 V2 - w3 V3.
       v_inn = v_tapa + vos_sum - (v_out - VREF_NOMINAL) * inverse_gain;
+      v_last = v_out;
+      v_out = w_inn * v_inn - w2 * v2 - w3 * v3 - w_foot * v_foot;
       i_a3 = (v2 - v_inn) * g_a3;
       i_a2 = (v3 - v_inn) * g_a2;
       i_foot = (v_inn - v_foot) * g_g;
-      v_last = v_out;
-      v_out = v_inn + (v_inn * g_copy + i_foot - i_a3 - i_a2) / g_f;
 
       // Group currents after the draw and the ladder wells' leak
       i1 = mirror_1 * i_m2 - i_string_a;
