@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_low,ff_low,sf_low,fs_low,ss_res_low,ff_res_high
 CORNER ?= tt
 SEED ?= 2
+RUNS ?= build/signoff/glov
 
-.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings crossings-sweeps crossings-ends level pending clean
+.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings crossings-sweeps crossings-ends level pending plots characteristics clean
 
 all: network gds
 
@@ -77,6 +78,14 @@ level: all
 	-signoff sim signoff/glov.toml trim --seed $(SEED) --out build/level
 	{ echo "# written by make level: signoff sim signoff/glov.toml trim --seed $(SEED), 20 samples at tt and at the skewed corners, drawn cells extracted and the rest schematic"; \
 	  echo; cat build/level/spec/table.md; echo; cat build/level/spec/values.csv; } > doc/records/level_seed$(SEED).txt
+
+# Datasheet plots and characteristics table from the records of a signoff run.
+# Several design runs may be given instead, in RUNS: each plot is taken from the first that holds its records.
+plots:
+	$(PYTHON) scripts/plots.py $(RUNS)
+
+characteristics:
+	$(PYTHON) scripts/characteristics.py $(firstword $(RUNS))
 
 clean:
 	rm -rf build

@@ -16,5 +16,13 @@ else
   setplot op1
   echo "reference not started: VREF $&vstarted V"
 end
+
+* Density over frequency for the datasheet
+* The sweep leaves its integrated noise as the current plot, so the spectrum is the one before it.
+noise v(vref) vsrc dec 20 10 1meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 .endc
 .end

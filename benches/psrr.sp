@@ -5,11 +5,14 @@ vsrc vsrc 0 dc {vdd} ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vref)
 op
 let vstarted = v(vref)
 ac dec 20 100 1meg
 meas ac gain_default find vdb(vref) at=10k
+wrdata psrr_default.dat vdb(vref)
 
 * Codes 0 and 0 close every switch of both ladders
 alterparam a2code = 0

@@ -5,7 +5,9 @@ vsrc vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 
 .control
 set num_threads=1
-save v(vref)
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vdd)
 
 * Final value from the started DC solution
 op
@@ -17,6 +19,7 @@ end
 
 * Last time outside 1 % of it
 tran 0.1u 400u
+wrdata startup.dat v(vref) v(vdd)
 let outside = abs(v(vref) - op1.vfinal) gt 0.01*op1.vfinal
 let late = time*outside
 let t_settle_us = vecmax(late)*1e6
