@@ -5,8 +5,8 @@
 .subckt ladder_wells VSS A2_MA A2_MB A3_MA A3_MB
 
 * A2 ladder
-da2well A2_MB A2_MA pw2dn_dc area=357.67 pj=80.72
-da2deep VSS A2_MA ps2dn_dc area=481.28 pj=92.16
+da2well A2_MB A2_MA pw2dn_dc area=147.43 pj=48.72
+da2deep VSS A2_MA ps2dn_dc area=225.28 pj=60.16
 
 * A3 ladder
 da3well A3_MB A3_MA pw2dn_dc area=357.67 pj=80.72

@@ -64,9 +64,9 @@ Ladder centres
 
 The ladders were first centred on the hand fit (A3 = 8.23, k = 0.907). The trim bench at tt fitted A3 = 7.97 and
 picked A3 code 25 of 31, with VREF(27 C) 2.5 mV low after trim. Each later change to the switches, the R1 strings or
-the core amplifier moved the fit again, so the centres were taken once more from the trim bench at tt on the final circuit: R2 is
-2.4836 MOhm and R3 3.8233 MOhm at the middle code, and k is 0.8997. The trim bench at tt then picks A2 code 17 and
-A3 code 15.
+the core amplifier moved the fit again, so the centres were taken once more from the trim bench at tt: R2 was
+2.4836 MOhm and R3 3.8233 MOhm at the middle code, and k 0.8997, and the trim bench at tt picked A2 code 17 and
+A3 code 15. The wide ladder units below moved A2 again, and R3 is now 4.00 MOhm with a 32 kOhm A2 step.
 
 Coarse steps at the ladders' carries
 ------------------------------------
@@ -408,11 +408,28 @@ is near zero where its neighbours step by about 0.5 mV.
 
 A scratch copy of the generator with the ladder units at 1.41 um (lengths for the same 7.8 and 28 kOhm steps) and
 the A2 switches at 4 um, with their 0.335 kOhm of on-resistance taken into the first unit of each A2 segment and off
-the R3 string, met the row on the same 20 samples (worst 0.42 ppm/C). It moved the A2 codes about four up, so the
-A2 ladder needs centring again (margin 1.37 LSB on those samples). It grows the ladders' capacitance 6 times (A3)
-and 18 times (A2), and the drawn ladders must be drawn again with the wider units, so it is not built yet, and
-tc_prediction_mc stays on the pending list. The codes bench limits only the largest step, so the flat A2 carry
-passes it.
+the R3 string, met the row on the same 20 samples (worst 0.42 ppm/C, schematic ladders). It moved the A2 codes about
+four up, so the A2 ladder needed centring again (margin 1.37 LSB on those samples). The codes bench limits only the
+largest step, so the flat A2 carry passed it.
+
+Wide ladder units
+-----------------
+
+The ladder units are now 1.41 um wide, drawn with the kit's 1.41 um generator at a pitch of 1.89 um. A3 has 32.66 um
+units and 55.24 um copies, and A2 has 137.74 um units and 230.36 um copies. The A2 step is 32 kOhm and R3 at the
+middle code is 4.00 MOhm. We moved them because the drawn cells put the nominal A2 code four higher than the
+schematic, and the samples' codes then ran up to 27. The nominal code at tt is now 16, and all 40 samples of seeds 1
+and 2 stay at least 7.7 LSB from either end.
+
+The A2 main switches are 8 um wide, and their 0.165 kOhm is taken into the first unit of each segment and off R3.
+At 4 um the codes bench at slow_cold gave A2 carry steps of up to 6.1 ppm/C, against the 5 ppm/C of the
+lsb_every_code row, because the switch's on-resistance rises at ss, -40 C. At 8 um the largest step is 4.7 ppm/C.
+tc_prediction_mc then misses in 3 and 5 of 20 samples on seeds 2 and 1 (worst 1.44 and 1.48 ppm/C, where the 0.35 um
+units gave 4.84 and 7.57), while the 4 um switches met it on seed 2 (0.84 ppm/C). The switch width trades the two
+rows, and the 0.165 kOhm was scaled from the 4 um figure rather than measured, so tc_prediction_mc stays on the
+pending list with these figures (``signoff sim signoff/glov.toml trim --corner tt --seed 1`` and ``--seed 2``).
+The wider units raise the capacitance from INN to the supply and the gate lines from 0.11 to 0.65 fF (coupling
+bench, limit 2 fF).
 
 Crossings
 ---------

@@ -342,32 +342,47 @@ def tracks(spans, gap):
 # sit at the generator's own array pitch, under one psdm and rpm cover, since separate units
 # leave their implants closer than the spacing rules allow.
 HEAD = 2.08
-RES_PITCH = 0.83
+POLY_SPACE = 0.48
+RES_PITCH = 0.35 + POLY_SPACE
 TRACK_PITCH = 0.6
 STUB = 0.16
 
 
-def res_name(prefix, length):
-    return f"{prefix}_res_{length:g}".replace(".", "p")
+def res_name(prefix, width, length):
+    name = f"{prefix}_res_{length:g}" if width == 0.35 else f"{prefix}_res_{width:g}_{length:g}"
+    return name.replace(".", "p")
 
 
-def resistor_row(prefix, units, columns, y0, dummies):
-    """Draws units (name, length, column) bottom-aligned at y0 and returns each unit's end pads.
+def res_device(width, length):
+    """Generator call of one unit; the kit has one generator a width."""
+    return f"sky130_fd_pr__res_high_po_{width:.2f}".replace(".", "p"), f"w {width:g} l {length:g} guard 0"
 
-    Dummies are full-length units tied to themselves by metal1 over the body; their ends are
-    returned under None so that the caller ties them to VSS.
+
+def res_kinds(prefix, resistors):
+    units = {(float(unit["values"]["w"]), float(unit["values"]["l"])) for unit in resistors}
+    return {res_name(prefix, width, length): res_device(width, length) for width, length in sorted(units)}
+
+
+def resistor_row(prefix, units, columns, y0, dummies, width=0.35, x0=0.0):
+    """Draws units (name, length, column) bottom-aligned at y0 and returns each unit's x and end pads.
+
+    Columns sit at the pitch of the row's width from x0. Dummies are full-length units tied to
+    themselves by metal1 over the body; their ends are returned under None so that the caller
+    ties them to VSS.
     """
+    pitch = width + POLY_SPACE
     tallest = max(length for _, length, _ in units)
     ends = {}
     for name, length, column in units + [(None, tallest, column) for column in dummies]:
-        x = column * RES_PITCH
-        cell = res_name(prefix, length)
+        x = x0 + column * pitch
+        cell = res_name(prefix, width, length)
         place(cell, x, y0 + HEAD + length / 2)
         bottom, upper = sorted(pads(cell, x, y0 + HEAD + length / 2), key=lambda piece: piece.bottom)
         if name is None:
             box("met1", x - 0.125, bottom.bottom, x + 0.125, upper.top)
-        ends.setdefault(name, []).append((column, bottom, upper))
-    left, right = min(columns) * RES_PITCH - 1.5, max(columns) * RES_PITCH + 1.5
+        ends.setdefault(name, []).append((x, bottom, upper))
+    margin = 1.5 + (width - 0.35) / 2
+    left, right = x0 + min(columns) * pitch - margin, x0 + max(columns) * pitch + margin
     box("psdm", left + 0.35, y0 - 0.11, right - 0.35, y0 + 2 * HEAD + tallest + 0.11)
     box("rpm", left, y0 - 0.2, right, y0 + 2 * HEAD + tallest + 0.2)
     return ends, y0 + 2 * HEAD + tallest
@@ -433,9 +448,7 @@ def draw_sum_net():
     columns = spread(strings)
     count = len(columns)
 
-    lengths = sorted({float(unit["values"]["l"]) for unit in resistors})
-    generate({res_name("sum_net", length): ("sky130_fd_pr__res_high_po_0p35", f"w 0.35 l {length:g} guard 0")
-              for length in lengths})
+    generate(res_kinds("sum_net", resistors))
     start("sum_net")
 
     units, sides = [], {}
@@ -451,12 +464,11 @@ def draw_sum_net():
     # joints and ports in the two channels
     below, above = defaultdict(list), defaultdict(list)
     for name, (side, node_in, node_out) in sides.items():
-        column, bottom, upper = ends[name][0]
-        x = column * RES_PITCH
+        x, bottom, upper = ends[name][0]
         (below if side == 0 else above)[node_in].append((x, bottom if side == 0 else upper))
         (above if side == 0 else below)[node_out].append((x, upper if side == 0 else bottom))
-    for column, bottom, _ in ends[None]:
-        below["VSS"].append((column * RES_PITCH, bottom))
+    for x, bottom, _ in ends[None]:
+        below["VSS"].append((x, bottom))
     if set(below) & set(above):
         raise SystemExit(f"nets on both sides of the summing row: {sorted(set(below) & set(above))}")
 
@@ -528,8 +540,7 @@ def terminals(name, x, y):
 def zigzag(string, ends, below, above):
     """Puts each joint of a string on the channel under or over its row, alternating unit by unit."""
     for k, (unit, node_in, node_out) in enumerate(string):
-        place_column, bottom, upper = ends[unit["name"]][0]
-        x = place_column * RES_PITCH
+        x, bottom, upper = ends[unit["name"]][0]
         (below if k % 2 == 0 else above)[node_in].append((x, bottom if k % 2 == 0 else upper))
         (above if k % 2 == 0 else below)[node_out].append((x, upper if k % 2 == 0 else bottom))
 
@@ -544,7 +555,6 @@ def draw_ladder(cell):
     strings = chains(resistors, ports)
     trims = [string for string in strings if any(node in TRIM_PORTS for unit in string for node in unit[1:])]
     filters = [string for string in strings if string not in trims]
-    lengths = sorted({float(unit["values"]["l"]) for unit in resistors})
     kinds = {}
     for device in transistors:
         kinds.setdefault(f"{cell}_{device['model'][13:]}_{device['values']['w']}_{device['values']['l']}"
@@ -554,38 +564,37 @@ def draw_ladder(cell):
         # The generator stops at 30 um a side unless its limits are raised with the size.
         kinds[f"{cell}_cap_{w:g}_{l:g}".replace(".", "p")] = (
             "sky130_fd_pr__cap_mim_m3_1", f"w {w:g} l {l:g} wmax {max(w, 30):g} lmax {max(l, 30):g}")
-    generate({**{res_name(cell, length): ("sky130_fd_pr__res_high_po_0p35", f"w 0.35 l {length:g} guard 0")
-                 for length in lengths}, **kinds})
+    generate({**res_kinds(cell, resistors), **kinds})
     start(cell)
 
     # trim rows, one a string, each string zigzagging from its first port
-    below, above, dummy_ends, height, column = defaultdict(list), defaultdict(list), [], 0.0, 0
+    below, above, dummy_ends, height, x0 = defaultdict(list), defaultdict(list), [], 0.0, 0.0
     for string in trims:
-        units = [(unit["name"], float(unit["values"]["l"]), column + LADDER_DUMMIES + k)
-                 for k, (unit, _, _) in enumerate(string)]
-        dummies = [column + k for k in range(LADDER_DUMMIES)]
-        dummies += [column + LADDER_DUMMIES + len(string) + k for k in range(LADDER_DUMMIES)]
-        ends, top_edge = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies)
+        width = float(string[0][0]["values"]["w"])
+        units = [(unit["name"], float(unit["values"]["l"]), LADDER_DUMMIES + k) for k, (unit, _, _) in enumerate(string)]
+        dummies = list(range(LADDER_DUMMIES))
+        dummies += [LADDER_DUMMIES + len(string) + k for k in range(LADDER_DUMMIES)]
+        ends, top_edge = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies, width, x0)
         height = max(height, top_edge)
         zigzag(string, ends, below, above)
         dummy_ends += ends[None]
-        column += len(string) + 2 * LADDER_DUMMIES + 1
-    for place_column, bottom, upper in dummy_ends:
-        below["VSS"].append((place_column * RES_PITCH, bottom))
-        above["VSS"].append((place_column * RES_PITCH, upper))
+        x0 += (len(string) + 2 * LADDER_DUMMIES + 1) * (width + POLY_SPACE)
+    for x, bottom, upper in dummy_ends:
+        below["VSS"].append((x, bottom))
+        above["VSS"].append((x, upper))
 
     # filter field: its strings side by side in one row, their joints over the row on tracks of their own
-    column += 3
-    filter_above, units, first = defaultdict(list), [], column + LADDER_DUMMIES
+    x0 += 3 * RES_PITCH
+    filter_above, units = defaultdict(list), []
     for unit, _, _ in (piece for string in filters for piece in string):
-        units.append((unit["name"], float(unit["values"]["l"]), first + len(units)))
-    dummies = [column + k for k in range(LADDER_DUMMIES)]
-    dummies += [first + len(units) + k for k in range(LADDER_DUMMIES)]
-    ends, filter_height = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies)
+        units.append((unit["name"], float(unit["values"]["l"]), LADDER_DUMMIES + len(units)))
+    dummies = list(range(LADDER_DUMMIES))
+    dummies += [LADDER_DUMMIES + len(units) + k for k in range(LADDER_DUMMIES)]
+    ends, filter_height = resistor_row(cell, units, [c for _, _, c in units] + dummies, 0.0, dummies, x0=x0)
     for string in filters:
         zigzag(string, ends, below, filter_above)
-    for place_column, bottom, _ in ends[None]:
-        below["VSS"].append((place_column * RES_PITCH, bottom))
+    for x, bottom, _ in ends[None]:
+        below["VSS"].append((x, bottom))
     if set(filter_above) & (set(below) | set(above)):
         raise SystemExit(f"a filter string ends over its row: {sorted(set(filter_above) & (set(below) | set(above)))}")
     channel(filter_above, False, filter_height, gap=0.6)
