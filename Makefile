@@ -6,7 +6,7 @@ CORNER ?= tt
 SEED ?= 2
 RUNS ?= build/signoff/glov
 
-.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings crossings-sweeps crossings-ends level pending plots characteristics clean
+.PHONY: all network unit signoff test trim sim ladder-codes psrr-codes crossings crossings-sweeps crossings-ends level pending plots characteristics model-params clean
 
 all: network gds
 
@@ -86,6 +86,10 @@ plots:
 
 characteristics:
 	$(PYTHON) scripts/characteristics.py $(firstword $(RUNS))
+
+# The model's parameter package at tt, as the model bench of a run wrote it
+model-params:
+	cp $(firstword $(RUNS))/spec/model/tt/glov_params.sv model/glov_params_tt.sv
 
 clean:
 	rm -rf build

@@ -48,26 +48,26 @@ def package(parameters, origin):
     lines.append("")
     for index, name in enumerate(PATHS):
         lines.append(f"  localparam int PATH_{name} = {index};")
-    lines += ["", "  // Path parts in ohms: part 0 is the base, part b + 1 is bit b, power p of dT from 27 C",
-              "  function automatic real path_part(input int path, input int part, input int power);",
-              "    case (path * 100 + part * 10 + power)"]
-    for index, name in enumerate(PATHS):
-        path: Path = parameters.paths[name]
-        for part, drift in enumerate((path.base, *path.bits)):
-            for power, value in enumerate((drift.c0, drift.c1, drift.c2)):
-                lines.append(f"      {index * 100 + part * 10 + power}: return {value:.12e};")
-    lines += ["      default: return 0.0;", "    endcase", "  endfunction", "",
-              "  // Ohms that the junctions take off each path at 125 C, at every code",
-              "  function automatic real path_leak(input int path, input logic [4:0] code);",
-              "    case (path * 100 + code)"]
-    for index, name in enumerate(PATHS):
-        for code, value in enumerate(parameters.paths[name].leak):
-            lines.append(f"      {index * 100 + code}: return {value:.12e};")
-    lines += ["      default: return 0.0;", "    endcase", "  endfunction", "",
-              "  // Activation energy of each path's leak in eV",
-              "  function automatic real path_leak_eg(input int path);",
-              "    case (path)"]
-    for index, name in enumerate(PATHS):
-        lines.append(f"      {index}: return {parameters.paths[name].leak_eg:.12e};")
-    lines += ["      default: return 0.0;", "    endcase", "  endfunction", "", "endpackage", ""]
+    parts = {index * 100 + part * 10 + power: value
+             for index, name in enumerate(PATHS)
+             for part, drift in enumerate((parameters.paths[name].base, *parameters.paths[name].bits))
+             for power, value in enumerate((drift.c0, drift.c1, drift.c2))}
+    leaks = {index * 100 + code: value
+             for index, name in enumerate(PATHS) for code, value in enumerate(parameters.paths[name].leak)}
+    energies = {index: parameters.paths[name].leak_eg for index, name in enumerate(PATHS)}
+    lines += case_function("Path parts in ohms: part 0 is the base, part b + 1 is bit b, power p of dT from 27 C",
+                           "path_part(input int path, input int part, input int power)",
+                           "path * 100 + part * 10 + power", parts)
+    lines += case_function("Ohms that the junctions take off each path at 125 C, at every code",
+                           "path_leak(input int path, input logic [4:0] code)", "path * 100 + code", leaks)
+    lines += case_function("Activation energy of each path's leak in eV", "path_leak_eg(input int path)", "path",
+                           energies)
+    lines += ["", "endpackage", ""]
     return "\n".join(lines)
+
+
+def case_function(comment, signature, selector, entries):
+    """A package function that returns one real of a table, looked up by a case on selector."""
+    lines = ["", f"  // {comment}", f"  function automatic real {signature};", f"    case ({selector})"]
+    lines += [f"      {key}: return {value:.12e};" for key, value in entries.items()]
+    return lines + ["      default: return 0.0;", "    endcase", "  endfunction"]

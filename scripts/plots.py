@@ -196,20 +196,27 @@ def model_tc_mc(run, path):
 
 
 def psrr(run, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.8))
-    for corner in CORNERS:
-        frequency, gain_db = read_wrdata(run.record("psrr", corner, "psrr_default.dat"), ["vdb(vref)"])
-        axes.semilogx(frequency, [-gain for gain in gain_db], color=COLOURS[corner], label=corner_label(corner))
+    figure, axes = frequency_axes(run, "psrr", "psrr_default.dat", "vdb(vref)", lambda gain: -gain, axes_kind="semilogx")
     floor = limit("psrr_10k", "min")
     axes.plot([10e3], [floor], "k^", label=f"limit, {floor:g} dB at 10 kHz")
     axes.set_xlim(100, 1e6)
-    axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Default codes", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, path)
     return "psrr at " + ", ".join(CORNERS) + ", default codes"
+
+
+def frequency_axes(run, bench, record, vector, scale, axes_kind):
+    """One curve a corner over frequency, default codes."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for corner in CORNERS:
+        frequency, values = read_wrdata(run.record(bench, corner, record), [vector])
+        getattr(axes, axes_kind)(frequency, [scale(value) for value in values], color=COLOURS[corner],
+                                 label=corner_label(corner))
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_title("Default codes", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
 
 
 def startup(run, path):
@@ -238,15 +245,10 @@ def startup(run, path):
 
 
 def noise(run, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.8))
-    for corner in CORNERS:
-        frequency, density = read_wrdata(run.record("noise", corner, "noise_density.dat"), ["onoise_spectrum"])
-        axes.loglog(frequency, [value * 1e6 for value in density], color=COLOURS[corner], label=corner_label(corner))
+    figure, axes = frequency_axes(run, "noise", "noise_density.dat", "onoise_spectrum", lambda value: value * 1e6,
+                                  axes_kind="loglog")
     axes.set_xlim(10, 1e6)
-    axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (uV/rtHz)")
-    axes.set_title("Default codes", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     save(figure, path)
     return "noise at " + ", ".join(CORNERS) + ", default codes"

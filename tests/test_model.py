@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -174,7 +173,6 @@ def test_parameters_refuse_a_missing_group():
         Parameters({"D1": KNOWN}, complete.drifts, complete.paths, complete.leaks)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_model_compiles_in_icarus(tmp_path):
     (tmp_path / "glov_params.sv").write_text(package(parameters(), "a test"))
     result = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", "glov_params.sv",
