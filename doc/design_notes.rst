@@ -428,6 +428,8 @@ tc_prediction_mc then misses in 3 and 5 of 20 samples on seeds 2 and 1 (worst 1.
 units gave 4.84 and 7.57), while the 4 um switches met it on seed 2 (0.84 ppm/C). The switch width trades the two
 rows, and the 0.165 kOhm was scaled from the 4 um figure rather than measured, so tc_prediction_mc stays on the
 pending list with these figures (``signoff sim signoff/glov.toml trim --corner tt --seed 1`` and ``--seed 2``).
+With the core's lower NBIAS current (supply rejection above), the CI run at commit bebacb9 has one sample of seed 1
+over, at 1.06 ppm/C.
 The wider units raise the capacitance from INN to the supply and the gate lines from 0.11 to 0.65 fF (coupling
 bench, limit 2 fF).
 

@@ -48,51 +48,68 @@ ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_lay
 ## Results
 
 The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`, on a clean clone at
-commit e3be855), whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
+commit bebacb9), whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
 network and both ladders) are extracted, with the resistor fringe estimate and the ladder wells' junctions beside
 them, and the core, the R1 strings and the summing amplifier are simulated from their netlists with junction areas
 and estimated wire loads. signoff labels such a row "schematic", since the whole circuit is not drawn. The corners
 are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 125 C,
 low resistors and capacitors). Rows with 20 samples draw fixed-seed mismatch at tt unless they say otherwise. The
-crossings come from `make crossings` (doc/records/crossings.txt).
+datasheet (doc/datasheet.rst) holds every row with its condition and range, the trim procedure and the main curves.
 
 | Figure | Bench | Worst, where | Limit | Status |
 |---|---|---|---|---|
-| VREF after power-up, default codes | main | 1.0020 V, fast_hot | 0.970 to 1.030 V | met |
-| Box TC after trim, -40 to 125 C | trim | 2.08 ppm/C, tt | 20 ppm/C | met |
-| Box TC after trim at tt | trim | 2.08 ppm/C | 8 ppm/C | met |
-| VREF at 27 C after trim, 20 samples | trim | 0.9849 V, sample 11 | 0.970 to 1.030 V | met |
-| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 6.7 mV | reported | |
-| TC step of one A2 code at the trimmed codes | trim | 3.07 ppm/C, tt | 5 ppm/C | met |
-| TC step of one A3 code at the trimmed codes | trim | 3.73 ppm/C, fast_hot | 5 ppm/C | met |
-| Largest TC step between adjacent codes | codes | 4.66 ppm/C, slow_cold | 5 ppm/C | met |
-| Fitted A2 from the ladder's nearer end | trim | 11.1 LSB, fast_hot | 1 LSB | met |
-| Fitted A3 from the ladder's nearer end | trim | 13.1 LSB, tt | 1 LSB | met |
-| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 6.4 LSB, A3 8.5 LSB, fast_hot | 1 LSB | met |
-| Predicted against measured trimmed TC | trim | 0.12 ppm/C, tt | 1 ppm/C | met |
-| The same, 20 samples | trim | 7.57 ppm/C, sample 9 | 1 ppm/C | open |
-| Line regulation, 1.62 to 1.98 V | line | 0.37 mV, slow_cold, -40 C | 2 mV | met |
-| Supply rejection at 10 kHz, worst of three code cases | psrr | 43.8 dB, fast_hot | 40 dB | met (39.2 dB at sf, 1.62 V, -40 C open) |
-| Start-up after a 10 us ramp, to 1 % | startup | 106.2 us, slow_cold, 125 C | 100 us | open |
-| Start-up, 20 samples at both ends | startup | 106.3 us, 125 C | 100 us | open |
+| VREF after power-up, default codes | main | 1.0020 V, slow_cold | 0.970 to 1.030 V | met |
+| Box TC after trim, -40 to 125 C | trim | 1.62 ppm/C, tt | 20 ppm/C | met |
+| Box TC after trim at tt | trim | 1.62 ppm/C | 8 ppm/C | met |
+| VREF at 27 C after trim, 20 samples | trim | 1.0189 V, sample 1 | 0.970 to 1.030 V | met |
+| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 8.3 mV | reported | |
+| TC step of one A2 code at the trimmed codes | trim | 3.14 ppm/C, slow_cold | 5 ppm/C | met |
+| TC step of one A3 code at the trimmed codes | trim | 3.70 ppm/C, tt | 5 ppm/C | met |
+| Largest TC step between adjacent codes | codes | 4.72 ppm/C, slow_cold | 5 ppm/C | met |
+| Fitted A2 from the ladder's nearer end | trim | 10.4 LSB, fast_hot | 1 LSB | met |
+| Fitted A3 from the ladder's nearer end | trim | 10.0 LSB, slow_cold | 1 LSB | met |
+| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 1.1 LSB, fast_hot; A3 5.4 LSB, slow_cold | 1 LSB | met |
+| Predicted against measured trimmed TC | trim | 0.42 ppm/C, slow_cold | 1 ppm/C | met |
+| The same, 20 samples | trim | 1.06 ppm/C, sample 12 (one of 20 over) | 1 ppm/C | open |
+| Line regulation, 1.62 to 1.98 V | line | 0.65 mV, slow_cold, -40 C | 2 mV | met |
+| Supply rejection at 10 kHz, worst of three code cases | psrr | 44.1 dB, slow_cold | 40 dB | met |
+| Start-up after a 10 us ramp, to 1 % | startup | 104.9 us, slow_cold, 125 C | 100 us | open |
+| Start-up, 20 samples at both ends | startup | 102.4 us, 125 C (7 of 40 over) | 100 us | open |
 | Rises of VREF through half its value | startup | 1 | 1 | met |
 | Phase margin, core loop | loop_core | 67.2 deg, fast_hot | 50 deg | met |
-| Phase margin, summing loop | loop_sum | 101.0 deg, slow_cold | 50 deg | met |
-| Supply current | iq | 88.4 uA, tt | 120 uA | met |
+| Phase margin, summing loop | loop_sum | 102.5 deg, slow_cold | 50 deg | met |
+| Supply current | iq | 86.9 uA, tt | 120 uA | met |
 | Largest draw on a diode, -40 to 125 C | draw | 1.42 %, slow_cold | 2 % | met |
-| Capacitance from INN to VDD and the gate lines, drawn wires | coupling | 0.116 fF, slow_cold | 2 fF | met |
-| Output noise at 1 kHz | noise | 3.53 uV/rtHz, fast_hot | reported | |
+| Capacitance from INN to VDD and the gate lines, drawn wires | coupling | 0.65 fF, slow_cold | 2 fF | met |
+| Model against transistors, VREF at every point, trimmed codes | model | 0.019 mV, tt (0.040 mV over the corners) | 1 mV | met |
+| Model against transistors, box TC, trimmed codes | model | 0.20 ppm/C, tt (0.25 ppm/C over the corners) | 3 ppm/C | met |
+| Trimmed TC from the model, 20 samples | model | 3.70 ppm/C, sample 12 | 25 ppm/C | met |
+| Largest TC step between adjacent codes in the model | model_steps | 4.62 ppm/C, slow_cold | 5 ppm/C | met |
+| Output noise at 1 kHz | noise | 3.51 uV/rtHz, fast_hot | reported | |
 
 The draw row of the drawn core alone (`signoff run signoff/core.toml`) is 1.42 % at slow_cold, with DRC clean, LVS
-matched and both planted layout faults caught (SIGNOFF PASS core). `make level` gives a trimmed sigma of 10.6 mV on
-seed 2 (doc/records/level_seed2.txt), against 7.4 mV on the seed of the CI run. The real-number model and the
-datasheet are not built yet. signoff/pending lists each open item with its reason, doc/design_notes.rst says what
-failed on the way and why, and doc/design_review.rst holds the review of the plan and of the first circuit.
+matched and both planted layout faults caught (SIGNOFF PASS core). The planted ladder segment of the wrong weight
+moves the model's largest code step to 10.9 ppm/C and is caught. The supply rejection crossing that missed before
+(sf, 1.62 V, -40 C) gives 41.4 dB since the core hands the summing amplifier less bias (design notes, supply
+rejection). signoff/pending lists each open item with its reason, doc/design_notes.rst says what failed on the way
+and why, and doc/design_review.rst holds the review of the plan and of the first circuit.
+
+## Real-number model
+
+model/glov_model.sv gives VREF(T, VDD, A2 code, A3 code) from the circuit's own equations, with its parameters in a
+glov_params package that the model bench (benches/model.py, with the glovmodel package) writes from three block
+runs at the corner: the PNP array with forced emitter currents, the core with its strings and the summing
+amplifier, and the summing network with both ladders at every code. The bench compiles the model in Icarus
+(`iverilog -g2012`), trims it with the product's own fit and compares it with the whole circuit at those codes.
+model/glov_params_tt.sv is the package of the tt corner of the CI run (`make model-params`), so that the model can
+be used on its own:
+
+    iverilog -g2012 -o glov.vvp model/glov_params_tt.sv model/glov_model.sv your_testbench.sv
 
 ## Use
 
-On a machine with ngspice, Python 3.11 with numpy, KLayout's Python module under $PYTHON_EXE and the SKY130 kit
-under PDK_ROOT, build the generated netlists and the drawn core, trim the typical corner and print VREF over
+On a machine with ngspice, Icarus Verilog, Python 3.11 with numpy, KLayout's Python module under $PYTHON_EXE and the
+SKY130 kit under PDK_ROOT, build the generated netlists and the drawn core, trim the typical corner and print VREF over
 temperature at the default and the trimmed codes:
 
     make trim
@@ -102,8 +119,10 @@ pending list):
 
     make test
 
-`.ci/run` installs what these need and calls `make test`. The records in doc/records come from `make crossings`,
-`make level`, `make psrr-codes` and `make ladder-codes`.
+`.ci/run` installs what these need (Icarus Verilog among them) and calls `make test`. The records in doc/records
+come from `make crossings`, `make level`, `make psrr-codes` and `make ladder-codes`. The datasheet's plots and its
+table of characteristics come from a run's records by `make plots characteristics RUNS=<run folder>`, which needs
+matplotlib and is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges every figure against the
 specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
