@@ -80,7 +80,10 @@ Electrical characteristics
 All offsets on this page are quoted before TC trim. The level itself is never trimmed: the TC trim moves it, and
 the spread of VREF at 27 C after trim is what that leaves. The table holds every row of the sign-off
 configuration with its condition, the least, typical (tt) and greatest value over the corners and samples, its
-limit, the netlist that signoff names for it, and its status, from the CI run.
+limit, the netlist that signoff names for it, and its status, from the CI run. The rows model_vref, model_tc,
+model_vref_corners, model_tc_corners, tc_trim_mc_model and model_lsb_every_code are the real-number model's
+figures, with its parameters taken from block runs on the same netlists and, for the first four, compared with the
+whole circuit. signoff names the netlists of the blocks for them too.
 
 .. include:: characteristics.rst
 
