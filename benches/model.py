@@ -261,7 +261,7 @@ def main():
     parser.add_argument("--steps", action="store_true", help="the code steps only, without the whole circuit")
     arguments = parser.parse_args()
     work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
     sampled = os.environ.get("SIGNOFF_SEED", "") != ""
 
     # Block parameters
@@ -294,7 +294,7 @@ def main():
         return
 
     ladders = load_ladders(LADDERS)
-    a2_code, a3_code, predicted = trimmed_codes(curves, ladders)
+    a2_code, a3_code, _ = trimmed_codes(curves, ladders)
     if (a2_code, a3_code) not in curves:
         curves.update(run_model(work, [(a2_code, a3_code)], vdd, "model_trimmed"))
     trimmed = curves[(a2_code, a3_code)]
@@ -303,6 +303,8 @@ def main():
     columns = {"temp_c": TEMPS, "vref_model_untrimmed": curves[(DEFAULT, DEFAULT)], "vref_model_trimmed": trimmed}
 
     # Whole circuit at the same codes
+    # Only the nominal runs take it. The rows that compare model and transistors are judged there, and a
+    # sampled run gives the model's own trimmed TC, which is the record too long for transistors in CI.
     if not sampled:
         circuit = simulate(work, "circuit", [("circuit_trimmed", (a2_code, a3_code)),
                                              ("circuit_default", (DEFAULT, DEFAULT))])

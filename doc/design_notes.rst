@@ -384,8 +384,10 @@ bench and the drawn cells extracted, ``make level`` (seed 2, doc/records/level_s
 10.6 mV (0.9835 to 1.0181 V) against 8.2 mV before trim. We think the growth after trim comes from the same uneven code
 steps that the prediction row shows (below): a mismatch between a ladder segment and its copy moves k with the
 code, and the trim then lands on a level that the fit cannot see. With wider ladder units (scratch copy, same seed)
-the trimmed level spread over 0.9897 to 1.0173 V. The CI run's seed gives 7.4 mV after trim, so the 7.5 mV aim is
-met on one seed and missed on the other.
+the trimmed level spread over 0.9897 to 1.0173 V. The CI run's seed gave 7.4 mV after trim, so the 7.5 mV aim was
+met on one seed and missed on the other. With the wide ladder units built, ``make level`` gives 6.4 mV after trim
+(0.9881 to 1.0098 V) against 5.3 mV before trim, and the sampled trim rows hold on seed 2 except the prediction
+(3 of 20 over 1 ppm/C, worst 1.13 ppm/C).
 
 Uneven code steps under mismatch
 --------------------------------
@@ -433,6 +435,11 @@ over, at 1.06 ppm/C.
 The wider units raise the capacitance from INN to the supply and the gate lines from 0.11 to 0.65 fF (coupling
 bench, limit 2 fF).
 
+The new R3 moved the fitted A3 codes as well, since w1 moves with it: A3 now lands on code 14 at tt, 10 at
+slow_cold and 7 at ss with low resistors and 1.62 V, where it was near 16 before. Low on the ladder each code step
+is larger, and that crossing's one-step TC is 5.04 ppm/C against the a3_lsb row's 5 ppm/C (``make crossings``). A3
+needs centring again through R2_MID, which was not run, so the case is on the pending list.
+
 Crossings
 ---------
 
@@ -440,10 +447,14 @@ Crossings
 ss with low and ff with high resistors, the sweeps over temperature once and the rest at -40 and 125 C. A first run
 on the circuit before this round found fs at 1.62 V broken. The core amplifier's pair had 71 mV across it at 125 C,
 the fit left both ladders and the trimmed TC was 38.9 ppm/C. With the pair restacked (start-up, above) the same
-crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw row holds at every crossing. Two
-rows miss. Start-up takes up to 112.6 us (sf, 125 C), for the reason given under start-up. Supply rejection at sf,
--40 C is 39.2 dB, where the core's PG and PC follow VDD less well, and the other eleven cases give 42.7 to 46.2 dB.
-Both stay on the pending list. doc/records/crossings.txt holds the tables of the last run.
+crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw row held at every crossing, while
+start-up took up to 112.6 us and supply rejection at sf, -40 C was 39.2 dB.
+
+The last run is on the circuit with the wide ladders and the core's lower NBIAS current. Supply rejection is now
+41.5 dB at its worst (sf, -40 C) and the trimmed TC 0.63 to 3.11 ppm/C. Start-up takes 85.7 to 104.9 us, and four of
+the twelve cases (ss at 125 C, sf and fs at -40 C, ff with high resistors at 125 C) miss 100 us, for the reason given
+under start-up. One A3 code step at ss with low resistors is 5.04 ppm/C (wide ladder units, above). Both stay on the
+pending list. doc/records/crossings.txt holds the tables of that run.
 
 Real-number model
 -----------------

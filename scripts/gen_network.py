@@ -38,7 +38,7 @@ K = 0.8909
 
 # Ladder units (kOhm): one A3 step and one A2 step
 # The fitted A2 codes of 20 mismatch samples spread over about 12 steps at tt, and the skewed corners
-# move them up, so the A2 step is 32 kOhm rather than 28 and R3_MID puts the nominal code at tt near 17.
+# move them up, so the A2 step is 32 kOhm rather than 28 and R3_MID puts the nominal code at tt near 16.
 A3_STEP_KOHM = 7.8
 A2_STEP_KOHM = 32.0
 MIDDLE_CODE = 15.5

@@ -89,10 +89,13 @@ datasheet (doc/datasheet.rst) holds every row with its condition and range, the 
 
 The draw row of the drawn core alone (`signoff run signoff/core.toml`) is 1.42 % at slow_cold, with DRC clean, LVS
 matched and both planted layout faults caught (SIGNOFF PASS core). The planted ladder segment of the wrong weight
-moves the model's largest code step to 10.9 ppm/C and is caught. The supply rejection crossing that missed before
-(sf, 1.62 V, -40 C) gives 41.4 dB since the core hands the summing amplifier less bias (design notes, supply
-rejection). signoff/pending lists each open item with its reason, doc/design_notes.rst says what failed on the way
-and why, and doc/design_review.rst holds the review of the plan and of the first circuit.
+moves the model's largest code step to 10.9 ppm/C and is caught. `make crossings` on this circuit
+(doc/records/crossings.txt) gives 41.5 dB of supply rejection at its worst crossing (sf, 1.62 V, -40 C), which
+missed before, since the core hands the summing amplifier less bias (design notes, supply rejection). There,
+start-up misses 100 us in four of twelve cases (up to 104.9 us), and one A3 code step at ss with low resistors is
+5.04 ppm/C against 5 ppm/C; both are listed. signoff/pending lists each open item with its reason,
+doc/design_notes.rst says what failed on the way and why, and doc/design_review.rst holds the review of the plan and
+of the first circuit.
 
 ## Real-number model
 
