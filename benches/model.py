@@ -92,12 +92,12 @@ def array_parameters(work):
 def core_records(work, supplies):
     lines = ["GLOV model bench, core and summing amplifier", *header(), ".param supply=1.8 setpoint=1.0",
              "vdd vdd 0 {supply}",
-             "xcore vdd 0 tapa tapb nb_core ne2_core pg pc nbias a1o a1o ptat_core",
+             "xcore vdd 0 tapa tapb nb_core ne2_core pg pc nbias a1o a1o pup pupb ptat_core",
              "vsc nb nb_core 0", "vse ne2_core ne2 0",
              "xztc 0 na_string nb_string tapa tapb foot ztc_gen",
              "vsa na na_string 0", "vsb nb nb_string 0",
              "xarray vdd 0 pg pc na nb ne2 n3 pnp_array",
-             "xamp vdd 0 nbias tapa inn vref sum_amp",
+             "xamp vdd 0 nbias tapa inn vref pup pupb sum_amp",
              f"binn inn 0 v = v(tapa) + {FEEDBACK}*(v(vref) - {{setpoint}})",
              "cload vref 0 10p", "rload vref 0 19meg"]
     runs = []

@@ -11,12 +11,12 @@ xopen VDD VSS VREF VREF A1O A1O NB NB NE2 NE2 NE2 N3 N3
 + A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
 
 * Banba core
-xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM ptat_core
+xcore VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM PUP PUPB ptat_core
 xztc VSS NA NB TAPA TAPB FOOT ztc_gen
 xarray VDD VSS PG PC NA NB_ARRAY NE2_ARRAY N3 pnp_array
 
 * Summing stage
-xamp VDD VSS NBIAS TAPA INN VREF_AMP sum_amp
+xamp VDD VSS NBIAS TAPA INN VREF_AMP PUP PUPB sum_amp
 xnet VSS INN VREF X2 G2 X3 G3 FOOT sum_net
 
 * Trim ladders

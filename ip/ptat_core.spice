@@ -1,5 +1,5 @@
 * GLOV Banba core amplifier, reference leg, bias and start-up
-.subckt ptat_core VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM
+.subckt ptat_core VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM PUP PUPB
 * Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
 * each end) beside it, since the kit's model gives only the area part.
 * A1O (A1's output) and GM (the transconductor's gate) are the two ends of one
@@ -125,5 +125,13 @@ xk1 PG S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 xk2 PC S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick
 xk3 VDD S2 TAPA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower, off once S2 is low
 xk6 VDD S2 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower, off once S2 is low
+
+* power-up state
+* PUP is high while the comparator holds its kick, so every start-up aid of the other
+* blocks follows the core's own state and is armed again whenever the core loses its current.
+xpub PUPB S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xnub PUPB S2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xpup PUP PUPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xnup PUP PUPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 
 .ends ptat_core

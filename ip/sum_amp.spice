@@ -1,13 +1,13 @@
 * GLOV summing amplifier, folded cascode and class-A output stage
-.subckt sum_amp VDD VSS NBIAS INP INN VREF
+.subckt sum_amp VDD VSS NBIAS INP INN VREF PUP PUPB
 * Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
 * each end) beside it, since the kit's model gives only the area part.
 
 * bias filter
 * NBIAS carries the core's small error in tracking VDD, and every current of this amplifier
 * follows it. The 1.6 kHz low-pass below takes about 16 dB of that off at 10 kHz. Its 100 us
-* time constant is shorted by a switch until the power-on pulse ends (69 us at ss, -40 C), so
-* that the bias is in place within the start-up time.
+* time constant is shorted while the core is in its power-up state (PUP high), so that the
+* bias is in place within the start-up time.
 xrnf1 NBIAS NF1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf1a NBIAS VSS 110.6f
 crnf1b NF1 VSS 110.6f
@@ -24,30 +24,7 @@ xrnf5 NF4 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf5a NF4 VSS 110.6f
 crnf5b NBF VSS 110.6f
 xcnf NBF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, bottom plate on VSS
-xsnf NBIAS POR NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
-
-* power-on pulse
-* The ramp lifts PORC through the capacitor from VDD, and PORC then decays with 50 us.
-* POR stays high until PORC falls through the first inverter's threshold.
-xcpor VDD PORC sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-xrpor1 PORC PR1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
-crpor1a PORC VSS 110.6f
-crpor1b PR1 VSS 110.6f
-xrpor2 PR1 PR2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
-crpor2a PR1 VSS 110.6f
-crpor2b PR2 VSS 110.6f
-xrpor3 PR2 PR3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
-crpor3a PR2 VSS 110.6f
-crpor3b PR3 VSS 110.6f
-xrpor4 PR3 PR4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
-crpor4a PR3 VSS 110.6f
-crpor4b PR4 VSS 110.6f
-xrpor5 PR4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
-crpor5a PR4 VSS 110.6f
-xpi1 PORB PORC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little crossbar current
-xni1 PORB PORC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, little crossbar current
-xpi2 POR PORB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
-xni2 POR PORB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xsnf NBIAS PUP NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
 
 * cascode bias
 * This leg is biased straight from NBF so that every bias comes up without a loop.
