@@ -125,8 +125,7 @@ slower and the rejection no better (30.6 to 32.4 dB), so it was dropped.
 Both paths are now filtered, and each filter is shorted during power-up so that nothing waits for it.
 
 - The summing amplifier biases itself from NBF, a 1.6 kHz low-pass of NBIAS (10 MOhm and 10 pF). A switch across
-  the filter is held on by a pulse that the supply ramp puts on a 5 pF capacitor into 10 MOhm. In the startup
-  bench at slow_cold, -40 C the pulse ends at 69 us, when NBF is within 0.5 mV of NBIAS.
+  the filter is on while the core is in its power-up state and for 20 to 33 us after it (the bypass hold, below).
 - Each ladder's gate drivers run from VGATE, a 0.8 kHz low-pass of VDD (20 units and 20 pF). The drivers draw only
   leakage, so VGATE sits 1.2 mV under VDD at fast_hot. A PMOS across the filter is held on by a shorter pulse of
   its own (it ends at 18 us in the same run), since VGATE only has to follow the ramp. The drivers are 1 um long
@@ -209,6 +208,36 @@ one rise everywhere, and 76.4 to 99.0 us over the 20 samples of the CI seed at t
 amplifier during the ramp, and VREF kicks up before the core runs, to 0.49 V at tt, 125 C for a 0.7/1 device, which
 is close to the half-value where a second rise is counted. The 0.42/1.5 device peaks at 0.445 V. Only slow_cold at
 125 C misses the 100 us row now.
+
+Bias bypass on the power-up state
+---------------------------------
+
+The power-on pulse that held the bias filter's bypass did not fire again after a supply interruption or a dip, so
+the bypass was moved to the core's power-up state (PUP, high while the start-up comparator holds its kick). That
+made start-up two to three times slower. PUP falls as soon as the diodes conduct, while the core's current and
+NBIAS are still 6 to 42 mV below their final values. The switch then opened with NBF short by that much, and NBF
+crept up with the filter's 100 us. The startup bench gave 74.5 to 296.6 us at the corners, with VREF about 5 % low at
+100 us at slow_cold, 125 C.
+
+The bypass now stays on for a hold after PUP falls. PUP charges a 1.6 pF capacitor to VDD, which then falls through
+12 MOhm, and the bypass opens when it crosses an inverter's threshold, 20 to 33 us after PUP (16 to 27 us were
+enough in the first ramp, where NBIAS settles 5 to 17 us after PUP). Any loss of the core's current raises PUP
+and arms the hold again. Three other holds were tried. A capacitor discharged by a copy of the NBIAS
+current ended too early after a dip to 1.1 V, where the core's mirrors come back overdriven and NBIAS sits 70 mV
+high for some 20 us, and NBF then held that error (VREF rose to 1.21 V and had not settled 259 us after the dip). A
+6 MOhm hold (16 to 27 us) did the same at slow_cold. A 12 MOhm hold on 3.3 pF (about 50 us) opened the switch
+while VREF made its final approach, and the switch's charge moved VREF by about 1 mV there, which took tt at 125 C
+from 79 to 104 us.
+
+With the hold, the startup bench gives 98.3 and 79.2 us at tt, 96.4 and 104.9 us at slow_cold and 83.0 and 87.4 us
+at fast_hot (at -40 and 125 C), and 99.2 us at tt, 27 C. The circuit before the power-up state gives 97.7, 79.1,
+96.4, 104.9, 80.7, 87.9 and 99.9 us in the same bench, and the crossings of both lie within 1.2 us of each other
+(85.8 to 104.9 us). VREF crosses 50 and 90 % of its value within 0.4 us of the earlier circuit at every corner, and
+the differences come from its overshoot near the 1 % band. At fast_hot, -40 C the earlier circuit's pulse ended
+4 us after the core's release, before VREF reached 90 %, and its switch's charge lowered NBF by 0.35 mV early on.
+The hold ends at 60 us, during the final approach, and VREF peaks 1.39 % over its final value against 1.18 %, which
+costs 2.3 us there. The restart bench gives 70 to 77 us after an interruption and 75 to 92 us after a dip, where
+the earlier circuit took 240 us or more after an interruption and 158 to 226 us after a dip.
 
 Fringe capacitance of the resistor bodies
 -----------------------------------------

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and each fault below was worked by hand from
 the kit's model parameters. A second reading of the plan added DR11 to DR14, and a later change of the core's ports DR15. DR16 to DR24
-came from a review of the first circuit that ran its own benches beyond the three corners. The status column says
+came from a review of the first circuit that ran its own benches beyond the three corners, and DR37 onwards from
+later runs of the project's own benches. The status column says
 what has been run so far. "Open" means that the covering run exists but the case is not closed at every corner yet, and the pending
 list says why.
 
@@ -209,4 +210,10 @@ list says why.
        and the trim sweeps include the fixture. The generator writes both ladders' lengths. ``make test`` runs every
        configuration in signoff/ and fails at the end if any failed.
      - CI with two configurations (glov and core).
+     - fixed
+   * - DR38
+     - The bias filter's bypass opened when PUP fell, before NBIAS settled, and start-up took up to 297 us.
+     - high
+     - A hold keeps the bypass 20 to 33 us after PUP.
+     - ``startup`` and ``restart`` at every corner.
      - fixed

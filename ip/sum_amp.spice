@@ -6,8 +6,8 @@
 * bias filter
 * NBIAS carries the core's small error in tracking VDD, and every current of this amplifier
 * follows it. The 1.6 kHz low-pass below takes about 16 dB of that off at 10 kHz. Its 100 us
-* time constant is shorted while the core is in its power-up state (PUP high), so that the
-* bias is in place within the start-up time.
+* time constant is shorted while the core is in its power-up state and for 20 to 33 us
+* after it (bypass hold below), so that NBF has reached NBIAS when the filter takes over.
 xrnf1 NBIAS NF1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf1a NBIAS VSS 110.6f
 crnf1b NF1 VSS 110.6f
@@ -24,7 +24,35 @@ xrnf5 NF4 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf5a NF4 VSS 110.6f
 crnf5b NBF VSS 110.6f
 xcnf NBF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, bottom plate on VSS
-xsnf NBIAS PUP NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
+xsnf NBIAS BYP NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
+
+* bypass hold
+* PUP charges HOLD to VDD, and HOLD then falls through 12 MOhm on 1.6 pF. The core's current
+* and with it NBIAS settle 5 to 17 us after PUP falls, and up to 20 us after a dip to 1.1 V,
+* where the mirrors come back overdriven. Every loss of the core's current arms the hold again.
+xhr HOLD PUPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges 1.6 pF in under 1 us
+xrh1 HOLD HR1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh1a HOLD VSS 110.6f
+crh1b HR1 VSS 110.6f
+xrh2 HR1 HR2 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh2a HR1 VSS 110.6f
+crh2b HR2 VSS 110.6f
+xrh3 HR2 HR3 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh3a HR2 VSS 110.6f
+crh3b HR3 VSS 110.6f
+xrh4 HR3 HR4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh4a HR3 VSS 110.6f
+crh4b HR4 VSS 110.6f
+xrh5 HR4 HR5 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh5a HR4 VSS 110.6f
+crh5b HR5 VSS 110.6f
+xrh6 HR5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crh6a HR5 VSS 110.6f
+xch HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 20 to 33 us with 12 MOhm
+xh1p HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossbar current
+xh1n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, little crossbar current
+xh2p BYP HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
+xh2n BYP HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static
 
 * cascode bias
 * This leg is biased straight from NBF so that every bias comes up without a loop.

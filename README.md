@@ -28,7 +28,8 @@ With R1/R0 = 16 the branch current is nearly flat over temperature. M3 copies ha
 amplifier takes TAPA (0.625 V1) as its non-inverting input, so it adds no draw on the diodes. Rg returns to FOOT
 rather than VSS, which shortens it about three times and with it the slowest mode of the network. The ladders'
 switch drivers run from a filtered copy of VDD, and the summing amplifier biases itself from a filtered copy of NBIAS,
-so that supply ripple stays out of the summing loop. Both filters are bypassed during power-up.
+so that supply ripple stays out of the summing loop. Both filters are bypassed during power-up, the summing
+amplifier's until its bias has settled, 20 to 33 us after the core leaves its power-up state.
 
 | Block | File | Ports |
 |---|---|---|
