@@ -70,7 +70,7 @@ crossings-sweeps: all
 	  --out build/crossings/sweeps
 
 crossings-ends: all
-	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum iq \
+	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum loop_sum_inner iq \
 	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
 
 # The trim bench on 20 samples of a second seed, recorded

@@ -97,7 +97,7 @@ def core_records(work, supplies):
              "xztc 0 na_string nb_string tapa tapb foot ztc_gen",
              "vsa na na_string 0", "vsb nb nb_string 0",
              "xarray vdd 0 pg pc na nb ne2 n3 pnp_array",
-             "xamp vdd 0 nbias tapa inn vref pup pupb sum_amp",
+             "xamp vdd 0 nbias tapa inn vref vref pup pupb sum_amp",
              f"binn inn 0 v = v(tapa) + {FEEDBACK}*(v(vref) - {{setpoint}})",
              "cload vref 0 10p", "rload vref 0 19meg"]
     runs = []

@@ -4,7 +4,7 @@
 .include ../ip/glov.spice
 .include feed.spi
 
-xglov vdd 0 vref_amp vref a1o gm nb_array nb ne2_array ne2 ne2_ladder n3 n3_ladder
+xglov vdd 0 vref_amp vref plate inn_amp inn a1o gm nb_array nb ne2_array ne2 ne2_ladder n3 n3_ladder
 + a2_0 a2_1 a2_2 a2_3 a2_4 a3_0 a3_1 a3_2 a3_3 a3_4 glov_open
 
 * Ladder wells' junctions
@@ -16,6 +16,15 @@ vbreak_core a1o gm dc 0 ac 0
 ibreak_core 0 a1o dc 0 ac 0
 vbreak_vref vref_amp vref dc 0 ac 0
 ibreak_vref 0 vref_amp dc 0 ac 0
+vbreak_plate vref_amp plate dc 0 ac 0
+ibreak_plate 0 vref_amp dc 0 ac 0
+
+* Summing loop opened for AC at the pair's INN gates
+* With inn_open = 1 the gates sit behind 1 MH and on 1 F, so the loop stays shut at DC.
+* At 0 both elements vanish and INN is one wire.
+.param inn_open=0
+linn inn inn_amp {inn_open*1e6}
+cinn inn_amp 0 {inn_open*1}
 
 * Branch and network currents
 vsense_nb nb_array nb dc 0

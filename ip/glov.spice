@@ -1,13 +1,14 @@
 * GLOV top level
 .subckt glov VDD VSS VREF A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
-xopen VDD VSS VREF VREF A1O A1O NB NB NE2 NE2 NE2 N3 N3
+xopen VDD VSS VREF VREF VREF INN INN A1O A1O NB NB NE2 NE2 NE2 N3 N3
 + A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4 glov_open
 .ends glov
 
 * The wiring, with each probe point of the benches as a pair of ports that glov joins:
-* the summing amplifier's output and VREF, the core amplifier's output and the
-* transconductor's gate, and the array's side of NB, NE2 and N3 against the rest.
-.subckt glov_open VDD VSS VREF_AMP VREF A1O GM NB_ARRAY NB NE2_ARRAY NE2 NE2_LADDER N3 N3_LADDER
+* the summing amplifier's output, VREF and Cc's output plate, the pair's INN gates and the
+* network's INN, the core amplifier's output and the transconductor's gate, and the array's
+* side of NB, NE2 and N3 against the rest.
+.subckt glov_open VDD VSS VREF_AMP VREF PLATE INN_AMP INN A1O GM NB_ARRAY NB NE2_ARRAY NE2 NE2_LADDER N3 N3_LADDER
 + A2_0 A2_1 A2_2 A2_3 A2_4 A3_0 A3_1 A3_2 A3_3 A3_4
 
 * Banba core
@@ -16,7 +17,7 @@ xztc VSS NA NB TAPA TAPB FOOT ztc_gen
 xarray VDD VSS PG PC NA NB_ARRAY NE2_ARRAY N3 pnp_array
 
 * Summing stage
-xamp VDD VSS NBIAS TAPA INN VREF_AMP PUP PUPB sum_amp
+xamp VDD VSS NBIAS TAPA INN_AMP VREF_AMP PLATE PUP PUPB sum_amp
 xnet VSS INN VREF X2 G2 X3 G3 FOOT sum_net
 
 * Trim ladders

@@ -1,5 +1,7 @@
 * GLOV summing amplifier, folded cascode and class-A output stage
-.subckt sum_amp VDD VSS NBIAS INP INN VREF PUP PUPB
+.subckt sum_amp VDD VSS NBIAS INP INN VREF PLATE PUP PUPB
+* VREF and PLATE (Cc's output plate) are the two ends of one wire, joined in the top level,
+* so that the inner loop bench can break the loop that Cc closes around the output stage.
 * Each resistor carries its body's fringe to the substrate (55.27 aF per um of edge, half at
 * each end) beside it, since the kit's model gives only the area part.
 
@@ -142,5 +144,5 @@ xpco3 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd
 * compensation
 * Cc goes to the folding node rather than OUT1, which keeps the RHP zero out and the
 * output pole high. The bottom plate sits on VREF, the low-impedance side.
-xcc FOLDP VREF sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 38 to 80 kHz with Cf
+xcc FOLDP PLATE sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 38 to 80 kHz with Cf
 .ends sum_amp

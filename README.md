@@ -33,15 +33,18 @@ amplifier's until its bias has settled, 20 to 33 us after the core leaves its po
 
 | Block | File | Ports |
 |---|---|---|
-| PTAT core | ip/ptat_core.spice | VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM |
+| PTAT core | ip/ptat_core.spice | VDD VSS TAPA TAPB NB NE2 PG PC NBIAS A1O GM PUP PUPB |
 | ZTC generator | ip/ztc_gen.spice | VSS NA NB TAPA TAPB FOOT |
 | PNP array (drawn) | ip/pnp_array.spice | VDD VSS PG PC NA NB NE2 N3 |
-| Summing amplifier | ip/sum_amp.spice | VDD VSS NBIAS INP INN VREF |
+| Summing amplifier | ip/sum_amp.spice | VDD VSS NBIAS INP INN VREF PLATE PUP PUPB |
 | Summing network (generated, drawn) | ip/sum_net.spice | VSS INN VREF X2 G2 X3 G3 FOOT |
 | A2 and A3 ladders (generated, drawn) | ip/trim_ladder_a2.spice, ip/trim_ladder_a3.spice | VDD VSS B0 .. B4 MA MB GA |
 | Top level | ip/glov.spice | VDD VSS VREF A2_0 .. A2_4 A3_0 .. A3_4 |
 
-A1O and GM of the core are joined in the top level and are the core loop's probe point. scripts/gen_network.py
+A1O and GM of the core are joined in the top level and are the core loop's probe point. VREF and PLATE (the
+output plate of the summing amplifier's compensation capacitor) are joined there too, and the loop_sum_inner
+bench breaks the amplifier's own loop through that capacitor at PLATE. PUP and PUPB carry the core's power-up
+state to the summing amplifier. scripts/gen_network.py
 writes the summing network, both ladders, their code table (ip/ladders.toml) and the resistor fringe estimate
 (ip/fringe.spice). scripts/draw_core.py draws the PNP array with its mirror legs, the summing network and both
 ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_layout.png shows the drawn core.
