@@ -10,7 +10,8 @@ Summing amplifier in triode at ff, 125 C
 
 The first summing amplifier was a plain two-stage Miller amplifier with an NMOS mirror load. In block runs at ff, 125 C a device
 of its first stage left saturation, and the gain fell below the 90 dB of the budget. It is now a folded cascode first stage with a class-A output stage,
-compensated from the folding node to VREF (7.2 pF). It is still a two-stage Miller amplifier with a PMOS input pair.
+compensated from the folding node to VREF (7.2 pF, since split, see the inner loop below). It is still a two-stage
+Miller amplifier with a PMOS input pair.
 Block runs gave 116 to 119 dB of gain and 83 to 90 degrees of phase margin with the real network and 10 pF.
 
 Switch leakage into the ladders at 125 C
@@ -181,8 +182,8 @@ the core was kicked a second time.
 The summing amplifier's inner nodes showed two causes. The output sinks were two stacks of 20/20 units, so OUT1
 carried 13.6 pF of gate on a 1 uA fold branch and moved at 0.07 V/us. When the pair turned on, the output source
 lifted VREF at 0.6 V/us while OUT1 was still near ground, and VREF sat at the rail for about 10 us. The swing of
-the pair's tail that followed pushed TAPA through the pair's gate capacitance. The sinks are now stacks of 5/5
-units, with the same W/L and so the same match to the fold sinks. With that alone VREF rises once at every corner,
+the pair's tail that followed pushed TAPA through the pair's gate capacitance. The sinks became stacks of 5/5
+units, with the same W/L and so the same match to the fold sinks (one stack of 5/10 units since the inner loop fix). With that alone VREF rises once at every corner,
 and overshoots by 0.7 to 2.7 %. The second cause was PBIAS, which carries about 60 pF of gate and was brought down
 by 2 uA alone, so the amplifier was biased only some 15 us after the core. A boost now sinks 16 uA from PBIAS until a
 quarter-size replica of the PMOS unit carries its current, and it turns itself off 12 to 19 us into the ramp.
@@ -355,9 +356,65 @@ Cf side (um)  Settling, tt / slow_cold / fast_hot   Margin, tt / slow_cold / fas
 26            46 / 56 / 33 us                       74.2 / 69.3 / 79.5 deg
 ============  ====================================  ====================================
 
-Cf is now 22 um on a side (about 1 pF). On the final circuit the loop crosses over at 38 to 80 kHz with 92 to 107
-degrees of margin at the three corners, and 92 to 108 degrees over the crossings. The doublet remains, since C_IN
+Cf is now 22 um on a side (about 1 pF). With the split Cc of the inner loop fix (below) the loop crosses over at 27
+to 62 kHz with 96 to 106 degrees of margin at the three corners, and 96 to 108 degrees over the crossings
+(loop_sum bench). The doublet remains, since C_IN
 follows the transistors and Cf the MIM corner. The doublet and Rf Cf now set the start-up time, as the section on start-up explains.
+
+Summing amplifier's inner loop
+------------------------------
+
+Cc first ran from VREF to the folding node FOLDP, so the output stage, Cc and the folding cascode closed a loop of
+their own inside the amplifier. The loop_sum bench breaks the summing loop between the amplifier's output and the
+network, where that loop stays closed, so it never showed it. Broken at Cc's output plate, with the summing loop
+open for AC at the pair's INN gates (loop_sum_inner), the loop had 15.4, 14.1 and 17.4 degrees at tt, slow_cold and
+fast_hot. The current into FOLDP passes the cascode, whose 20 uS at 0.9 uA against 7.2 pF makes a pole near
+0.5 MHz, and above it the loop has two integrators (Cc into OUT1, and the output stage into 10 pF). The loop then
+crossed over at 1.7 to 2.1 MHz, and a 20 mV supply step rang at VREF at 1.4 to 2.3 MHz.
+
+Five attempts failed before the one that stays. Each was run with loop_sum_inner, loop_sum, psrr and startup at the
+three corners, except the fourth, which failed on startup alone.
+
+1. The whole Cc on OUT1 through a 40 kOhm nulling resistor (plain Miller). The inner loop had 85 to 87 degrees and
+   start-up got faster, but at the end of the supply ramp, where the core's kick lifts TAPA ahead of INN, VREF ran
+   up to 0.60 to 0.77 V before it turned, and the startup bench counted two rises at every corner. Supply
+   rejection fell from 44.4 to 41.0 dB at fast_hot and to 40.1 dB at sf, 1.62 V, -40 C, since ripple at OUT1 now
+   reaches VREF through Cc.
+2. Cc on FOLDP cut to 2.4 pF, with 1.2 pF from OUT1 to VSS. 62.5 to 66 degrees, but VREF ran up to 0.73 V at the
+   end of the ramp (two rises).
+3. Three times the fold current (3 uA sources) with 2.4 pF on FOLDP. 54 to 64 degrees and 44.6 dB, but start-up
+   took 100.9 us at tt, 125 C (79.2 us before) and 115 us at slow_cold, 125 C, more than a tenth slower, and the
+   larger fold sources carry a larger share of the offset.
+4. Plain Miller with OUT1 held at VDD while PUP is high, so that VREF cannot run up. One rise, but VREF then waits
+   for OUT1 after PUP falls, and start-up took 84 to 120 us with 1.0 to 5.2 % overshoot.
+5. Plain Miller with the output stage at 2 uA. One rise at the corners, but VREF overshot by 15 % at fs, 1.62 V,
+   125 C, where OUT1 can only pull VREF down at 1 uA into Cc, and supply rejection was 40.1 dB at sf, 1.62 V, -40 C.
+
+Cc is now split. 3.6 pF reach OUT1 through 160 kOhm, above 1/gm_o of the output stage (110 kOhm at tt), and make the
+inner loop one integrator that crosses over near gm_o/CL. 4.6 pF stay on FOLDP, whose low impedance gives the fast
+large-signal recovery and the supply rejection of the first circuit. The output stage runs at 1.5 uA on one sink
+stack of the fold sinks' W/L, which keeps VREF under half its value at the end of the ramp (0.40 to 0.47 V). The
+bench runs of this circuit give the following.
+
+===========================  ==================================  ==================================
+Bench                        Before, tt / slow_cold / fast_hot    Now, tt / slow_cold / fast_hot
+===========================  ==================================  ==================================
+loop_sum_inner               15.4 / 14.1 / 17.4 deg              95.5 / 94.0 / 92.6 deg
+loop_sum                     107.5 / 102.5 / 112.1 deg           102.9 / 96.1 / 106.2 deg
+psrr                         48.8 / 44.1 / 44.4 dB               48.3 / 46.6 / 43.2 dB
+startup at -40 C             98.3 / 96.4 / 83.0 us               102.4 / 99.0 / 86.9 us
+startup at 125 C             79.2 / 104.9 / 87.4 us              81.0 / 107.6 / 88.8 us
+iq                           86.9 / 76.0 / 99.8 uA               82.7 / 72.2 / 95.2 uA
+===========================  ==================================  ==================================
+
+Start-up is 1.6 to 4.7 % slower at the corners. At the crossings the inner loop has 92.1 to 96.2 degrees and the
+rejection is 41.4 dB at worst (sf, 1.62 V, -40 C, 41.5 dB before), and start-up takes 89.8 to 112.1 us, against
+85.8 to 104.9 us before. The worst crossing, sf at 1.62 V and 125 C, went from 85.8 to 112.1 us, since its
+overshoot rose from 0.94 to 1.07 % and VREF now leaves the 1 % band on its way down. Line regulation, the noise at
+1 kHz, the draw and VREF after power-up did not move. A 20 mV supply step with a 100 ns edge now gives one peak of
+0.18 to 0.32 mV at VREF, with no ringing, where it rang at 1.4 to 2.3 MHz before (scratch copies of the startup
+deck at the three corners and both temperature ends). With 0.1 pF instead of 10 pF the inner loop keeps 66 to
+71 degrees.
 
 Ladder wells
 ------------

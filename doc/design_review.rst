@@ -211,6 +211,12 @@ list says why.
        configuration in signoff/ and fails at the end if any failed.
      - CI with two configurations (glov and core).
      - fixed
+   * - DR37
+     - Cc on the folding node closes a loop around the output stage with 14 to 17 degrees, which loop_sum never breaks.
+     - high
+     - Cc split between FOLDP and OUT1 through 160 kOhm, output stage at 1.5 uA.
+     - ``loop_sum_inner``, row ``pm_sum_inner``.
+     - met, 92 degrees at worst
    * - DR38
      - The bias filter's bypass opened when PUP fell, before NBIAS settled, and start-up took up to 297 us.
      - high

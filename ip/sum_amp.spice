@@ -126,23 +126,25 @@ xnsnb NSNM MIRG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 xnspa FOLDP MIRG NSPM VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
 xnspb NSPM MIRG VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ offset
 
-* output stage, 6 uA
-* The sinks keep the fold sinks' W/L on a sixteenth of their area. OUT1 is driven by a 1 uA
-* branch, and with 13.6 pF of sink gate it trailed VREF by 10 us at power-up, so VREF reached
-* the rail and the swing of the pair's tail kicked the core a second time.
-xno1a VREF OUT1 NO1M VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
-xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
-xno2a VREF OUT1 NO2M VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
-xno2b NO2M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
-xpo1 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
-xpo2 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
-xpo3 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS unit
-xpco1 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
-xpco2 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
-xpco3 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ supply rejection
+* output stage, 1.5 uA
+* One sink stack keeps the fold sinks' W/L, so OUT1 balances at MIRG. At the end of the supply
+* ramp the core's kick lifts TAPA ahead of INN, and the 1.5 uA source limits how far VREF runs
+* up before INN catches up, to under half its final value. With 6 uA it reached 0.6 V, which
+* counts as a second rise.
+xno1a VREF OUT1 NO1M VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
+xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sink density, no systematic offset
+xpo1 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of xpb
+xpco1 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ supply rejection
 
 * compensation
-* Cc goes to the folding node rather than OUT1, which keeps the RHP zero out and the
-* output pole high. The bottom plate sits on VREF, the low-impedance side.
-xcc FOLDP PLATE sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, loop crossover 38 to 80 kHz with Cf
+* Cc is split between OUT1 and the folding node. The Miller part, through Rz, closes the
+* output stage's own loop as one integrator, crossing over near gm_o/CL. On the folding node
+* alone, the cascode's 20 uS against 7.2 pF put a pole near 0.5 MHz into that loop and left it
+* 14 to 17 degrees. The part on FOLDP gives fast large-signal recovery and keeps the folding
+* nodes' supply ripple from reaching VREF. Both bottom plates sit on the output side.
+xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kOhm, above 1/gm_o (110 kOhm at tt), zero in the left half-plane
+crza OUT1 VSS 8.86f
+crzb CZ VSS 8.86f
+xcc CZ PLATE sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, inner loop crossover 0.3 to 0.5 MHz
+xca FOLDP PLATE sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, summing loop crossover 27 to 62 kHz with Cf
 .ends sum_amp
