@@ -89,10 +89,15 @@ whole circuit. signoff names the netlists of the blocks for them too.
 
 The main figures of the CI run are these. VREF after power-up with the default codes is 1.0005 to 1.0020 V over the
 corners, and the trimmed box TC is 0.79 to 1.62 ppm/C. Before trim, VREF at 27 C spreads with a sigma of 8.3 mV
-over 20 samples at tt, and after trim it lies from 0.9883 to 1.0189 V. Line regulation is 0.65 mV at worst, supply
-rejection at 10 kHz at least 44.1 dB, and the supply current 86.9 uA at tt. Start-up takes 79.1 to 104.9 us, so the
-specification's 100 us is missed at slow_cold, 125 C, and 20 samples at tt give 77.3 to 102.4 us. VREF rises through
-half its final value once in every case. The output noise at 1 kHz is 2.85 to 3.51 uV/rtHz.
+over 20 samples at tt, and after trim it lies from 0.9883 to 1.0189 V. Line regulation at the default codes (16/16)
+is 0.65 mV at worst. Codes far from 16 give a larger change, since the ladder switches' on-resistance follows VDD,
+most at cold: at codes 0/0 it is 1.60 mV at slow_cold, -40 C (a scratch copy of the line bench with both codes at
+0). Supply rejection at 10 kHz is at least 44.1 dB, and the supply current 86.9 uA at tt. Start-up takes 79.1 to
+104.9 us, so the specification's 100 us is missed at slow_cold, 125 C, and 20 samples at tt give 77.3 to 102.4 us.
+VREF rises through half its final value once at the three corners, at the six crossings at 1.62 V (design notes)
+and in the 20 samples, each at both temperature ends. At 1.98 V on slow transistors at 125 C, a case that no row
+runs, it also rises through half its value once at the end of the supply ramp, before the core starts, and falls
+back before its final rise. The output noise at 1 kHz is 2.85 to 3.51 uV/rtHz.
 
 The rows that miss are on the project's pending list with their reasons: start-up (slow_cold at 125 C, and 7 of 40
 sample cases at tt), the start-up fault that cannot be judged while that row misses, and the trimmed-TC prediction

@@ -183,15 +183,16 @@ The summing amplifier's inner nodes showed two causes. The output sinks were two
 carried 13.6 pF of gate on a 1 uA fold branch and moved at 0.07 V/us. When the pair turned on, the output source
 lifted VREF at 0.6 V/us while OUT1 was still near ground, and VREF sat at the rail for about 10 us. The swing of
 the pair's tail that followed pushed TAPA through the pair's gate capacitance. The sinks became stacks of 5/5
-units, with the same W/L and so the same match to the fold sinks (one stack of 5/10 units since the inner loop fix). With that alone VREF rises once at every corner,
-and overshoots by 0.7 to 2.7 %. The second cause was PBIAS, which carries about 60 pF of gate and was brought down
+units, with the same W/L and so the same match to the fold sinks (one stack of 5/10 units since the inner loop
+fix). With that alone VREF rises once at every corner, and overshoots by 0.7 to 2.7 %. The second cause was PBIAS, which carries about 60 pF of gate and was brought down
 by 2 uA alone, so the amplifier was biased only some 15 us after the core. A boost now sinks 16 uA from PBIAS until a
 quarter-size replica of the PMOS unit carries its current, and it turns itself off 12 to 19 us into the ramp.
 Matched capacitors of 10 and 25 pF on TAPA and TAPB, a Cc of 3.6 pF, a clamp across the fold nodes, a stronger
 boost, a permanent NBF bypass, a resistor in series with INP, twice the fold current on half the tail, the
 pair's well on VDD, and a follower lifting the pair's tail until NBF is up were tried as well. None of them shortened the worst case.
 
-With both changes the startup bench gives one rise at every corner and crossing at both temperature ends. VREF is
+With both changes the startup bench gives one rise at the three corners and at the six crossings at 1.62 V, at both
+temperature ends. VREF is
 within 1 % after 84 to 108 us at the corners and 87 to 115 us at the crossings, with the worst at sf, 1.62 V and
 125 C. The overshoot is 0.8 to 2.8 % at the corners and up to 3.4 % at ss with low resistors.
 What is left is the summing network. Once VREF lags the core, it can only catch up as fast as Cf is charged through
@@ -205,10 +206,17 @@ With the lower NBIAS current of the supply rejection fix, the summing amplifier 
 125 C took 111 us. A follower on S2 (xk7) now lifts NBIAS during the kick, so the amplifier is biased when the core's
 current reaches the diodes. The startup bench then gives 80 to 106 us at the corners (96.0 and 80.0 us at tt, 97.2
 and 106.0 us at slow_cold, 79.8 and 88.2 us at fast_hot, at -40 and 125 C) and 86 to 106 us at the crossings, with
-one rise everywhere, and 76.4 to 99.0 us over the 20 samples of the CI seed at tt. A stronger follower biases the
+one rise in each of those cases, and 76.4 to 99.0 us over the 20 samples of the CI seed at tt. A stronger follower biases the
 amplifier during the ramp, and VREF kicks up before the core runs, to 0.49 V at tt, 125 C for a 0.7/1 device, which
 is close to the half-value where a second rise is counted. The 0.42/1.5 device peaks at 0.445 V. Only slow_cold at
 125 C misses the 100 us row now.
+
+The startup bench's cases are the three corners and the six crossings, all of these at 1.62 V but tt and fast_hot.
+At 1.98 V on slow transistors with high resistors at 125 C, which no row runs, VREF rises through half its value
+once at the end of the supply ramp, before the core starts. The core's kick lifts TAPA ahead of INN there, VREF
+reaches 0.52 V at 12 us, falls back to 0.01 V and rises for good from about 45 us, so the bench counts two rises in
+that case (a scratch configuration with that corner, on the circuit with the inner loop fix). At -40 C the same
+corner peaks at 0.43 V and rises once.
 
 Bias bypass on the power-up state
 ---------------------------------

@@ -70,7 +70,7 @@ list says why.
      - The start-up compares the two ends of R0 and holds on until the diodes carry current.
      - ``startup`` at both temperature ends of every corner, and the planted fault that cuts the start-up branch.
        The runs with the core amplifier's offset forced to three sigma were block runs of the core and are not kept.
-     - one rise at every corner and crossing; settling within 100 us open; the cut start-up fails main_corners
+     - one rise at every corner and at the crossings at 1.62 V; settling within 100 us open; the cut start-up fails main_corners
    * - DR8
      - A fit on V1 to V3 alone is blind to the summing amplifier's gain loss over temperature, the weights' TC and switch leakage.
      - medium
@@ -158,7 +158,7 @@ list says why.
        slams the rail and kicks the core a second time.
      - ``startup`` at both temperature ends of every corner and crossing, rows ``startup_once`` and ``startup_mc``
        (20 samples at tt), the aims ``startup_aim`` and ``startup_overshoot``.
-     - one rise at every corner and crossing; settling within 100 us open (Rf Cf of the network)
+     - one rise at every corner and at the crossings at 1.62 V; settling within 100 us open (Rf Cf of the network)
    * - DR19
      - The VREF-only fit treats the 1/R ladders as linear in code. A die at A2 code 3 got code 1, one at code 1 was
        refused, and a sample trimmed to A2 code 9 was predicted at 0.34 ppm/C and measured 6.36 ppm/C.
@@ -222,4 +222,10 @@ list says why.
      - high
      - A hold keeps the bypass 20 to 33 us after PUP.
      - ``startup`` and ``restart`` at every corner.
+     - fixed
+   * - DR39
+     - Two documents claimed more than their runs: line regulation for any code, and one rise of VREF in every case.
+     - low
+     - Codes 16/16 named, and the cases run named.
+     - ``line`` at codes 0/0, ``startup`` at ss, 1.98 V, 125 C.
      - fixed

@@ -10,6 +10,8 @@ from pathlib import Path
 CONFIG = Path("signoff/glov.toml")
 COLUMNS = ["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Netlist", "Status"]
 WIDTHS = [12, 34, 8, 10, 8, 9, 6, 9, 12]
+# Benches that run at the default codes only, whose figure moves with the codes
+DEFAULT_CODES = {"line"}
 WHERE = re.compile(r"^(?P<corner>[^\s,]+)(?: temp=(?P<temp>-?[0-9.]+))?(?: sample (?P<sample>[0-9]+))?$")
 
 
@@ -98,6 +100,8 @@ def condition(spec, all_corners):
     temps = spec.get("at", {}).get("temp")
     if temps:
         parts.append("at " + " and ".join(f"{temp:g}" for temp in temps) + " C")
+    if spec["figure"].split(".")[0] in DEFAULT_CODES:
+        parts.append("codes 16/16")
     if spec.get("samples"):
         parts.append(f"{spec['samples']} mismatch samples")
     if spec.get("statistic"):

@@ -75,7 +75,7 @@ datasheet (doc/datasheet.rst) holds every row with its condition and range, the 
 | Both spans, 20 samples at slow_cold and fast_hot | trim | A2 1.1 LSB, fast_hot; A3 5.4 LSB, slow_cold | 1 LSB | met |
 | Predicted against measured trimmed TC | trim | 0.42 ppm/C, slow_cold | 1 ppm/C | met |
 | The same, 20 samples | trim | 1.06 ppm/C, sample 12 (one of 20 over) | 1 ppm/C | open |
-| Line regulation, 1.62 to 1.98 V | line | 0.65 mV, slow_cold, -40 C | 2 mV | met |
+| Line regulation, 1.62 to 1.98 V, codes 16/16 | line | 0.65 mV, slow_cold, -40 C | 2 mV | met |
 | Supply rejection at 10 kHz, worst of three code cases | psrr | 44.1 dB, slow_cold | 40 dB | met |
 | Start-up after a 10 us ramp, to 1 % | startup | 104.9 us, slow_cold, 125 C | 100 us | open |
 | Start-up, 20 samples at both ends | startup | 102.4 us, 125 C (7 of 40 over) | 100 us | open |
