@@ -87,21 +87,22 @@ whole circuit. signoff names the netlists of the blocks for them too.
 
 .. include:: characteristics.rst
 
-The main figures of the CI run are these. VREF after power-up with the default codes is 1.0005 to 1.0020 V over the
-corners, and the trimmed box TC is 0.79 to 1.62 ppm/C. Before trim, VREF at 27 C spreads with a sigma of 8.3 mV
-over 20 samples at tt, and after trim it lies from 0.9883 to 1.0189 V. Line regulation at the default codes (16/16)
+The main figures of the CI run are these. VREF after power-up with the default codes is 1.0004 to 1.0019 V over the
+corners, and the trimmed box TC is 0.98 to 2.37 ppm/C. Before trim, VREF at 27 C spreads with a sigma of 7.4 mV
+over 20 samples at tt, and after trim it lies from 0.9853 to 1.0203 V. Line regulation at the default codes (16/16)
 is 0.65 mV at worst. Codes far from 16 give a larger change, since the ladder switches' on-resistance follows VDD,
 most at cold: at codes 0/0 it is 1.60 mV at slow_cold, -40 C (a scratch copy of the line bench with both codes at
-0). Supply rejection at 10 kHz is at least 44.1 dB, and the supply current 86.9 uA at tt. Start-up takes 79.1 to
-104.9 us, so the specification's 100 us is missed at slow_cold, 125 C, and 20 samples at tt give 77.3 to 102.4 us.
-VREF rises through half its final value once at the three corners, at the six crossings at 1.62 V (design notes)
-and in the 20 samples, each at both temperature ends. At 1.98 V on slow transistors at 125 C, a case that no row
-runs, it also rises through half its value once at the end of the supply ramp, before the core starts, and falls
-back before its final rise. The output noise at 1 kHz is 2.85 to 3.51 uV/rtHz.
+0). Supply rejection at 10 kHz is at least 43.2 dB, and the supply current 82.7 uA at tt. The summing loop keeps
+96.1 degrees of phase margin, and the summing amplifier's own loop through its compensation capacitor 92.6 degrees.
+Start-up takes 81.0 to 107.6 us, so the specification's 100 us is missed at tt, -40 C and at slow_cold, 125 C, and
+20 samples at tt give 79.9 to 103.4 us. VREF rises through half its final value once at the three corners, at the
+six crossings at 1.62 V (design notes) and in the 20 samples, each at both temperature ends. At 1.98 V on slow
+transistors at 125 C, a case that no row runs, it also rises through half its value once at the end of the supply
+ramp, before the core starts, and falls back before its final rise. The output noise at 1 kHz is 2.85 to
+3.51 uV/rtHz.
 
-The rows that miss are on the project's pending list with their reasons: start-up (slow_cold at 125 C, and 7 of 40
-sample cases at tt), the start-up fault that cannot be judged while that row misses, and the trimmed-TC prediction
-in one of 20 samples (1.06 ppm/C against 1 ppm/C).
+The rows that miss are on the project's pending list with their reasons: start-up (tt at -40 C and slow_cold at
+125 C, and 19 of 40 sample cases at tt) and the start-up fault that cannot be judged while that row misses.
 
 Trim procedure
 --------------
@@ -120,8 +121,8 @@ the CI run.
    .. code-block:: text
 
        temp_c,vref,vref_a2,vref_a3
-       -40,1.00091575,1.0018279,0.994214856
-       -35,1.00089457,1.00172821,0.994053462
+       -40,1.00083847,1.00175217,0.994138784
+       -35,1.00081699,1.00165219,0.993977096
 
 4. Run the fit with the ladder table of this version:
 
@@ -136,14 +137,14 @@ the CI run.
 
        a2_code = 16
        a3_code = 14
-       a2 = -5.13951
-       a3 = 8.34642
-       a2_margin_lsb = 14.9204
-       a3_margin_lsb = 14.3348
-       tc_untrimmed_ppm = 5.62112
-       tc_pred_ppm = 1.83654
+       a2 = -5.14247
+       a3 = 8.34533
+       a2_margin_lsb = 14.9932
+       a3_margin_lsb = 14.3765
+       tc_untrimmed_ppm = 5.69137
+       tc_pred_ppm = 1.76638
 
-   The trim bench then measures 1.62 ppm/C at those codes, with VREF at 27 C moved from 1.00056 to 1.00291 V.
+   The trim bench then measures 1.55 ppm/C at those codes, with VREF at 27 C moved from 1.00048 to 1.00283 V.
 
    The fit refuses a table with a missing, repeated or unreadable temperature, a temperature outside -55 to
    150 C (a column in kelvin, for example), fewer than five points, a span under 100 C, or a coefficient beyond
@@ -152,7 +153,7 @@ the CI run.
    A3_0 with a3_code.
 6. Where a check is wanted, measure VREF at the written codes at two temperatures. The TC that they give must lie
    near tc_pred_ppm. Over the 20 samples of the trim bench in the CI run, the predicted and the measured trimmed TC
-   differ by at most 1.06 ppm/C, and by more than 1 ppm/C in one sample. The corners differ by at most 0.42 ppm/C.
+   differ by at most 0.84 ppm/C, and the corners by at most 0.44 ppm/C.
 
 Real-number model
 -----------------
@@ -180,9 +181,9 @@ converged   logic   high when the loop's solution settled
 ==========  ======  ============================================================
 
 At the trimmed codes, which the model bench finds with the product's own fit on the model's curves, the model
-meets the transistors within 0.019 mV at every temperature point and 0.20 ppm/C in box TC at tt, and within 0.013
-to 0.040 mV and 0.04 to 0.25 ppm/C over the three corners (CI run). Over the 20 mismatch samples at tt, each with
-its own block parameters and codes, the model's trimmed TC is 0.41 to 3.70 ppm/C. The largest TC step between
+meets the transistors within 0.036 mV at every temperature point and 0.21 ppm/C in box TC at tt, and within 0.022
+to 0.060 mV and 0.03 to 0.26 ppm/C over the three corners (CI run). Over the 20 mismatch samples at tt, each with
+its own block parameters and codes, the model's trimmed TC is 0.24 to 2.76 ppm/C. The largest TC step between
 adjacent codes in the model is 4.62 ppm/C (slow_cold), against 4.72 ppm/C from the transistors.
 
 Curves

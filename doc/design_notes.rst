@@ -483,6 +483,14 @@ met on one seed and missed on the other. With the wide ladder units built, ``mak
 (0.9881 to 1.0098 V) against 5.3 mV before trim, and the sampled trim rows hold on seed 2 except the prediction
 (3 of 20 over 1 ppm/C, worst 1.13 ppm/C).
 
+After the summing amplifier's inner loop fix the samples are other dies. Its new devices come before the network
+and the ladders in the netlist, and each sample's A2 fit at tt moved by up to 6 LSB while the nominal fit moved by
+0.07 LSB. The CI run (seed 1) gives a trimmed sigma of 9.5 mV (0.9853 to 1.0203 V) against 7.4 mV before trim, and
+``make level`` (seed 2) 7.9 mV (0.9844 to 1.0226 V) against 7.3 mV (sample standard deviations after trim). On seed 2 one sample at fast_hot has an
+untrimmed TC of 42.6 ppm/C, and its fit lands 0.15 LSB beyond the A2 ladder's end (code 31, trimmed TC
+1.68 ppm/C), while the CI seed keeps 2.2 LSB there. That sample is listed. The A2 ladder was centred on the spread
+at tt, and its centre over the skews (DR35 of the review) was not moved.
+
 Uneven code steps under mismatch
 --------------------------------
 
@@ -522,17 +530,19 @@ At 4 um the codes bench at slow_cold gave A2 carry steps of up to 6.1 ppm/C, aga
 lsb_every_code row, because the switch's on-resistance rises at ss, -40 C. At 8 um the largest step is 4.7 ppm/C.
 tc_prediction_mc then misses in 3 and 5 of 20 samples on seeds 2 and 1 (worst 1.44 and 1.48 ppm/C, where the 0.35 um
 units gave 4.84 and 7.57), while the 4 um switches met it on seed 2 (0.84 ppm/C). The switch width trades the two
-rows, and the 0.165 kOhm was scaled from the 4 um figure rather than measured, so tc_prediction_mc stays on the
+rows, and the 0.165 kOhm was scaled from the 4 um figure rather than measured, so tc_prediction_mc stayed on the
 pending list with these figures (``signoff sim signoff/glov.toml trim --corner tt --seed 1`` and ``--seed 2``).
-With the core's lower NBIAS current (supply rejection above), the CI run at commit bebacb9 has one sample of seed 1
-over, at 1.06 ppm/C.
+With the core's lower NBIAS current (supply rejection above), the CI run at commit bebacb9 had one sample of seed 1
+over, at 1.06 ppm/C. On the dies that the samples draw since the inner loop fix (level budget, above), the CI seed
+meets the row (0.84 ppm/C at worst) and seed 2 has one sample over (1.26 ppm/C, ``make level``), which is listed.
 The wider units raise the capacitance from INN to the supply and the gate lines from 0.11 to 0.65 fF (coupling
 bench, limit 2 fF).
 
 The new R3 moved the fitted A3 codes as well, since w1 moves with it: A3 now lands on code 14 at tt, 10 at
 slow_cold and 7 at ss with low resistors and 1.62 V, where it was near 16 before. Low on the ladder each code step
-is larger, and that crossing's one-step TC is 5.04 ppm/C against the a3_lsb row's 5 ppm/C (``make crossings``). A3
-needs centring again through R2_MID, which was not run, so the case is on the pending list.
+is larger, and that crossing's one-step TC was 5.04 ppm/C against the a3_lsb row's 5 ppm/C (``make crossings``). Since
+the summing amplifier's inner loop fix (below) the fit lands on code 8 there, and the step is 3.33 ppm/C. A3 was
+not centred again through R2_MID, so the crossing sits 7.5 LSB from the ladder's low end.
 
 Crossings
 ---------
@@ -544,11 +554,13 @@ the fit left both ladders and the trimmed TC was 38.9 ppm/C. With the pair resta
 crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw row held at every crossing, while
 start-up took up to 112.6 us and supply rejection at sf, -40 C was 39.2 dB.
 
-The last run is on the circuit with the wide ladders and the core's lower NBIAS current. Supply rejection is now
-41.5 dB at its worst (sf, -40 C) and the trimmed TC 0.63 to 3.11 ppm/C. Start-up takes 85.7 to 104.9 us, and four of
-the twelve cases (ss at 125 C, sf and fs at -40 C, ff with high resistors at 125 C) miss 100 us, for the reason given
-under start-up. One A3 code step at ss with low resistors is 5.04 ppm/C (wide ladder units, above). Both stay on the
-pending list. doc/records/crossings.txt holds the tables of that run.
+The last run is on the circuit with the summing amplifier's split Cc and the bias bypass hold. Supply rejection is
+41.4 dB at its worst (sf, -40 C), line regulation 0.87 mV at worst (fs, -40 C), and the trimmed TC 0.68 to
+2.43 ppm/C. Every trim, code, draw and loop row holds, with 92.1 degrees at worst in the summing amplifier's own
+loop. Start-up takes 89.8 to 112.1 us, and six of the twelve cases (ss at 125 C, sf at both ends, fs at -40 C, ff
+with high resistors at both ends) miss 100 us, for the reason given under start-up and the inner loop fix. The A3
+code step at ss with low resistors that missed the a3_lsb row before is 3.33 ppm/C. doc/records/crossings.txt holds
+the tables of that run.
 
 Real-number model
 -----------------

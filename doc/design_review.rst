@@ -29,7 +29,7 @@ list says why.
      - high
      - INP is TAPA (18 kOhm), and a lead capacitor Cf across Rf with Rf Cf above R_INN C_IN.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
-     - margin met at every corner and crossing (92 degrees at worst); start-up open
+     - margin met at every corner and crossing (96 degrees at worst); start-up open
    * - DR3
      - A flat error survives the TC trim. The core amplifier's offset, the summing amplifier's offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
@@ -37,7 +37,7 @@ list says why.
      - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
        strings and R0 needed 0.2 % units: with 1.8 % units the A3 fit left its ladder on 18 of 20 samples.
      - ``trim`` with 20 samples (``vref_trim_mc`` and the untrimmed sigma beside it).
-     - met, 0.985 to 1.009 V over 20 samples of seed 1 and 0.984 to 1.018 V over seed 2
+     - met, 0.985 to 1.020 V over 20 samples of seed 1 and 0.984 to 1.023 V over seed 2
    * - DR4
      - A switched segment in R2 moves w1 by only beta of its step, so a code step moved the trimmed level by up to
        30 mV, and the first spans gave 5.2 ppm/C a step.
@@ -83,8 +83,8 @@ list says why.
      - high
      - PG and PC are referenced to VDD (the core amplifier drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
-     - line met (0.50 mV at worst, fs at 1.62 V, -40 C); supply rejection met at every corner, 39.2 dB at sf,
-       1.62 V, -40 C open
+     - line met (0.87 mV at worst, fs at 1.62 V, -40 C); supply rejection met at every corner and
+       crossing (41.4 dB at worst, sf at 1.62 V, -40 C)
    * - DR10
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
@@ -115,7 +115,7 @@ list says why.
        their wells on their own sources. The drawn core gets a budget of 2 fF from VDD to INN over all codes.
      - ``psrr`` at every corner, at the default codes and with every switch closed (the worse is printed). The
        extracted core is not built yet, so the layout budget is on the pending list.
-     - met: 0.11 fF between the drawn wires (row inn_coupling); supply rejection at the worst code pair met at
+     - met: 0.65 fF between the drawn wires (row inn_coupling); supply rejection at the worst code pair met at
        every corner
    * - DR14
      - A step measured only at the trimmed codes passes a ladder whose large segment is wrong.
@@ -141,7 +141,7 @@ list says why.
        hand-written strings carry it beside each unit. Rg's foot moved to a 7/16 tap of the NA string (41.9 to
        12.6 MOhm) and Cf to 22 um a side, which matches the lead to INN's pole.
      - ``startup`` and ``loop_sum`` at every corner and crossing, with the estimate in every run.
-     - summing loop margin met at every corner and crossing (92 to 113 degrees); start-up open
+     - summing loop margin met at every corner and crossing (96 to 108 degrees); start-up open
    * - DR17
      - The core amplifier's pair has 71 mV across it at fs, 1.62 V, 125 C. VREF droops 4.6 mV from 80 to 125 C and
        the trimmed TC is 34 ppm/C.
@@ -168,15 +168,15 @@ list says why.
        refused.
      - Fit tests on a table with the real 1/R steps (dies at codes 1, 3 and 30, a margin that must be refused, a
        column in kelvin). Rows ``tc_prediction`` and ``tc_prediction_mc`` (measured against predicted TC, 1 ppm/C).
-     - fit tests pass and tc_prediction is met at every corner; tc_prediction_mc open (uneven code steps under
-       mismatch, design notes)
+     - fit tests pass and tc_prediction is met at every corner; tc_prediction_mc met on the CI seed
+       (0.84 ppm/C), one of 20 samples over on seed 2 (1.26 ppm/C, ``make level``), listed
    * - DR20
      - The level spreads more after trim (sigma 12.1 mV, 11.5 mV on a second seed) than before (8.6 mV).
      - high
      - R1 and R0 units of 5.6 by 77.44 um, four times the area, and k centred again.
      - ``trim`` on 20 samples of two seeds (row ``vref_trim_mc`` and ``make level``), and the level budget in the
        design notes.
-     - vref_trim_mc met; trimmed sigma 7.4 mV (seed 1) and 10.6 mV (seed 2, ``make level``) against the
+     - vref_trim_mc met; trimmed sigma 9.5 mV (seed 1) and 7.9 mV (seed 2, ``make level``) against the
        7.5 mV aim, open (uneven code steps under mismatch, design notes)
    * - DR21
      - The ladders' spans were judged against mismatch at tt only, and one sample of a second seed needed A3 code 29.
@@ -184,8 +184,9 @@ list says why.
      - Rows for both spans with 20 samples at the skewed corners.
      - Rows ``a2_span_mc_corners`` and ``a3_span_mc_corners`` (20 samples at slow_cold and fast_hot), and
        ``lsb_every_code`` at every corner.
-     - met: with 20 samples at slow_cold and fast_hot the fit keeps 6.4 LSB (A2) and 8.5 LSB (A3) from the
-       ladders' ends, and lsb_every_code is 4.66 ppm/C at worst (slow_cold)
+     - met on the CI seed: with 20 samples at slow_cold and fast_hot the fit keeps 2.2 LSB (A2) and 5.4 LSB
+       (A3) from the ladders' ends; on seed 2 one sample at fast_hot fits A2 0.15 LSB beyond its ladder
+       (``make level``), listed; lsb_every_code is 4.72 ppm/C at worst (slow_cold)
    * - DR22
      - The ladder wells' junctions, left out of the netlist, leak into INN at 125 C and move VREF by 0.2 to 1.0 mV.
      - medium
@@ -201,7 +202,8 @@ list says why.
        from NBF, a low-pass of NBIAS, each bypassed during power-up.
      - ``psrr`` at every corner and crossing at the default codes, with every switch closed and at the worst code,
        which one run over all 1024 code pairs at tt found (24 and 24, ``make psrr-codes``).
-     - met at every corner (43.8 dB at fast_hot, worst code pair included); 39.2 dB at sf, 1.62 V, -40 C open
+     - met at every corner (43.2 dB at fast_hot, worst code pair included) and crossing (41.4 dB at sf,
+       1.62 V, -40 C)
    * - DR24
      - The top level was wired in four places, and ``make signoff`` stopped at the first configuration that failed.
      - medium

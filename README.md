@@ -44,9 +44,8 @@ amplifier's until its bias has settled, 20 to 33 us after the core leaves its po
 A1O and GM of the core are joined in the top level and are the core loop's probe point. VREF and PLATE (the
 output plate of the summing amplifier's compensation capacitor) are joined there too, and the loop_sum_inner
 bench breaks the amplifier's own loop through that capacitor at PLATE. PUP and PUPB carry the core's power-up
-state to the summing amplifier. scripts/gen_network.py
-writes the summing network, both ladders, their code table (ip/ladders.toml) and the resistor fringe estimate
-(ip/fringe.spice). scripts/draw_core.py draws the PNP array with its mirror legs, the summing network and both
+state to the summing amplifier. scripts/gen_network.py writes the summing network, both ladders, their code table
+(ip/ladders.toml) and the resistor fringe estimate (ip/fringe.spice). scripts/draw_core.py draws the PNP array with its mirror legs, the summing network and both
 ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_layout.png shows the drawn core.
 
 ## Results
@@ -62,42 +61,42 @@ datasheet (doc/datasheet.rst) holds every row with its condition and range, the 
 
 | Figure | Bench | Worst, where | Limit | Status |
 |---|---|---|---|---|
-| VREF after power-up, default codes | main | 1.0020 V, slow_cold | 0.970 to 1.030 V | met |
-| Box TC after trim, -40 to 125 C | trim | 1.62 ppm/C, tt | 20 ppm/C | met |
-| Box TC after trim at tt | trim | 1.62 ppm/C | 8 ppm/C | met |
-| VREF at 27 C after trim, 20 samples | trim | 1.0189 V, sample 1 | 0.970 to 1.030 V | met |
-| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 8.3 mV | reported | |
+| VREF after power-up, default codes | main | 1.0019 V, slow_cold | 0.970 to 1.030 V | met |
+| Box TC after trim, -40 to 125 C | trim | 2.37 ppm/C, fast_hot | 20 ppm/C | met |
+| Box TC after trim at tt | trim | 1.55 ppm/C | 8 ppm/C | met |
+| VREF at 27 C after trim, 20 samples | trim | 1.0203 V, sample 9 | 0.970 to 1.030 V | met |
+| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 7.4 mV | reported | |
 | TC step of one A2 code at the trimmed codes | trim | 3.14 ppm/C, slow_cold | 5 ppm/C | met |
 | TC step of one A3 code at the trimmed codes | trim | 3.70 ppm/C, tt | 5 ppm/C | met |
 | Largest TC step between adjacent codes | codes | 4.72 ppm/C, slow_cold | 5 ppm/C | met |
-| Fitted A2 from the ladder's nearer end | trim | 10.4 LSB, fast_hot | 1 LSB | met |
+| Fitted A2 from the ladder's nearer end | trim | 10.5 LSB, fast_hot | 1 LSB | met |
 | Fitted A3 from the ladder's nearer end | trim | 10.0 LSB, slow_cold | 1 LSB | met |
-| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 1.1 LSB, fast_hot; A3 5.4 LSB, slow_cold | 1 LSB | met |
-| Predicted against measured trimmed TC | trim | 0.42 ppm/C, slow_cold | 1 ppm/C | met |
-| The same, 20 samples | trim | 1.06 ppm/C, sample 12 (one of 20 over) | 1 ppm/C | open |
+| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 2.2 LSB, fast_hot; A3 5.4 LSB, slow_cold | 1 LSB | met |
+| Predicted against measured trimmed TC | trim | 0.44 ppm/C, slow_cold | 1 ppm/C | met |
+| The same, 20 samples | trim | 0.84 ppm/C, sample 18 | 1 ppm/C | met |
 | Line regulation, 1.62 to 1.98 V, codes 16/16 | line | 0.65 mV, slow_cold, -40 C | 2 mV | met |
-| Supply rejection at 10 kHz, worst of three code cases | psrr | 44.1 dB, slow_cold | 40 dB | met |
-| Start-up after a 10 us ramp, to 1 % | startup | 104.9 us, slow_cold, 125 C | 100 us | open |
-| Start-up, 20 samples at both ends | startup | 102.4 us, 125 C (7 of 40 over) | 100 us | open |
+| Supply rejection at 10 kHz, worst of three code cases | psrr | 43.2 dB, fast_hot | 40 dB | met |
+| Start-up after a 10 us ramp, to 1 % | startup | 107.6 us, slow_cold, 125 C | 100 us | open |
+| Start-up, 20 samples at both ends | startup | 103.4 us, -40 C (19 of 40 over) | 100 us | open |
 | Rises of VREF through half its value | startup | 1 | 1 | met |
 | Phase margin, core loop | loop_core | 67.2 deg, fast_hot | 50 deg | met |
-| Phase margin, summing loop | loop_sum | 102.5 deg, slow_cold | 50 deg | met |
-| Supply current | iq | 86.9 uA, tt | 120 uA | met |
+| Phase margin, summing loop | loop_sum | 96.1 deg, slow_cold | 50 deg | met |
+| Phase margin, summing amplifier's loop through Cc | loop_sum_inner | 92.6 deg, fast_hot | 50 deg | met |
+| Supply current | iq | 82.7 uA, tt | 120 uA | met |
 | Largest draw on a diode, -40 to 125 C | draw | 1.42 %, slow_cold | 2 % | met |
 | Capacitance from INN to VDD and the gate lines, drawn wires | coupling | 0.65 fF, slow_cold | 2 fF | met |
-| Model against transistors, VREF at every point, trimmed codes | model | 0.019 mV, tt (0.040 mV over the corners) | 1 mV | met |
-| Model against transistors, box TC, trimmed codes | model | 0.20 ppm/C, tt (0.25 ppm/C over the corners) | 3 ppm/C | met |
-| Trimmed TC from the model, 20 samples | model | 3.70 ppm/C, sample 12 | 25 ppm/C | met |
+| Model against transistors, VREF at every point, trimmed codes | model | 0.036 mV, tt (0.060 mV over the corners) | 1 mV | met |
+| Model against transistors, box TC, trimmed codes | model | 0.21 ppm/C, tt (0.26 ppm/C over the corners) | 3 ppm/C | met |
+| Trimmed TC from the model, 20 samples | model | 2.76 ppm/C, sample 12 | 25 ppm/C | met |
 | Largest TC step between adjacent codes in the model | model_steps | 4.62 ppm/C, slow_cold | 5 ppm/C | met |
 | Output noise at 1 kHz | noise | 3.51 uV/rtHz, fast_hot | reported | |
 
 The draw row of the drawn core alone (`signoff run signoff/core.toml`) is 1.42 % at slow_cold, with DRC clean, LVS
 matched and both planted layout faults caught (SIGNOFF PASS core). The planted ladder segment of the wrong weight
-moves the model's largest code step to 10.9 ppm/C and is caught. `make crossings` on this circuit
-(doc/records/crossings.txt) gives 41.5 dB of supply rejection at its worst crossing (sf, 1.62 V, -40 C), which
-missed before, since the core hands the summing amplifier less bias (design notes, supply rejection). There,
-start-up misses 100 us in four of twelve cases (up to 104.9 us), and one A3 code step at ss with low resistors is
-5.04 ppm/C against 5 ppm/C; both are listed. signoff/pending lists each open item with its reason,
+moves the model's largest code step to 11.9 ppm/C and is caught. `make crossings` on this circuit
+(doc/records/crossings.txt) gives 41.4 dB of supply rejection at its worst crossing (sf, 1.62 V, -40 C) and 92.1
+degrees in the summing amplifier's own loop. There, start-up misses 100 us in six of twelve cases (up to 112.1 us,
+listed with the startup row). signoff/pending lists each open item with its reason,
 doc/design_notes.rst says what failed on the way and why, and doc/design_review.rst holds the review of the plan and
 of the first circuit.
 
