@@ -31,7 +31,8 @@ let gain = abs(loop)
 let phase = 180/pi*cph(loop)
 meas ac fcross when gain=1 fall=LAST
 meas ac phase_cross find phase when gain=1 fall=LAST
-* Phase counted from the nearest multiple of 360 at 1 Hz, where negative feedback is real and positive
+* Turns counted from the phase at 1 Hz, which lies within 180 degrees of negative feedback, since
+* Cc couples the loop only for AC
 let phase_dc = phase[0]
 let turns = floor((phase_dc + 180)/360)
 let pm_deg = 180 + phase_cross - 360*turns
