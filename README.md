@@ -45,7 +45,8 @@ A1O and GM of the core are joined in the top level and are the core loop's probe
 output plate of the summing amplifier's compensation capacitor) are joined there too, and the loop_sum_inner
 bench breaks the amplifier's own loop through that capacitor at PLATE. PUP and PUPB carry the core's power-up
 state to the summing amplifier. scripts/gen_network.py writes the summing network, both ladders, their code table
-(ip/ladders.toml) and the resistor fringe estimate (ip/fringe.spice). scripts/draw_core.py draws the PNP array with its mirror legs, the summing network and both
+(ip/ladders.toml) and the resistor fringe estimate (ip/fringe.spice). scripts/draw_core.py draws the PNP array
+with its mirror legs, the summing network and both
 ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_layout.png shows the drawn core.
 
 ## Results
