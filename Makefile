@@ -2,6 +2,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_low,ff_low,sf_low,fs_low,ss_res_low,ff_res_high
+# the supply ends of tt and of ss with high resistors, run with the crossings' end benches
+SUPPLY_ENDS := tt_low,tt_high,ss_high
 CORNER ?= tt
 SEED ?= 2
 RUNS ?= build/signoff/glov
@@ -59,9 +61,10 @@ psrr-codes: all
 	  cat build/psrr_codes/spec/psrr_codes/$(CORNER)/psrr_codes.txt; } > doc/records/psrr_codes_$(CORNER).txt
 
 # Every bench at the crossings of the corners' skews, recorded with signoff's own tables.
-# The sweeps over temperature run once; the rest at both ends.
+# The sweeps over temperature run once at the crossings; the rest at both ends, at the
+# crossings and at the supply ends.
 crossings: crossings-sweeps crossings-ends
-	{ echo "# written by make crossings: signoff sim on benches/crossings.toml, drawn cells extracted and the rest schematic, nominal circuit"; \
+	{ echo "# written by make crossings: signoff sim on benches/crossings.toml (sweeps at the six crossings, end benches there and at the supply ends of tt and ss), drawn cells extracted and the rest schematic, nominal circuit"; \
 	  for part in sweeps ends; do echo; cat build/crossings/$$part/spec/table.md; echo; \
 	    cat build/crossings/$$part/spec/values.csv; done; } > doc/records/crossings.txt
 
@@ -71,7 +74,7 @@ crossings-sweeps: all
 
 crossings-ends: all
 	-signoff sim benches/crossings.toml main startup line psrr loop_core loop_sum loop_sum_inner iq \
-	  --corner $(CROSSINGS) --at temp=-40,125 --samples 0 --out build/crossings/ends
+	  --corner $(CROSSINGS),$(SUPPLY_ENDS) --at temp=-40,125 --samples 0 --out build/crossings/ends
 
 # The trim bench on 20 samples of a second seed, recorded
 level: all
