@@ -7,7 +7,7 @@
 
 * bias filter
 * NBIAS carries the core's small error in tracking VDD, and every current of this amplifier
-* follows it. The 1.6 kHz low-pass below takes about 16 dB of that off at 10 kHz. Its 100 us
+* follows it. The 0.8 kHz low-pass below takes about 22 dB of that off at 10 kHz. Its 200 us
 * time constant is shorted while the core is in its power-up state and for 20 to 33 us
 * after it (bypass hold below), so that NBF has reached NBIAS when the filter takes over.
 xrnf1 NBIAS NF1 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
@@ -22,9 +22,24 @@ crnf3b NF3 VSS 110.6f
 xrnf4 NF3 NF4 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf4a NF3 VSS 110.6f
 crnf4b NF4 VSS 110.6f
-xrnf5 NF4 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+xrnf5 NF4 NF5 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
 crnf5a NF4 VSS 110.6f
-crnf5b NBF VSS 110.6f
+crnf5b NF5 VSS 110.6f
+xrnf6 NF5 NF6 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf6a NF5 VSS 110.6f
+crnf6b NF6 VSS 110.6f
+xrnf7 NF6 NF7 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf7a NF6 VSS 110.6f
+crnf7b NF7 VSS 110.6f
+xrnf8 NF7 NF8 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf8a NF7 VSS 110.6f
+crnf8b NF8 VSS 110.6f
+xrnf9 NF8 NF9 VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf9a NF8 VSS 110.6f
+crnf9b NF9 VSS 110.6f
+xrnf10 NF9 NBF VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 MOhm
+crnf10a NF9 VSS 110.6f
+crnf10b NBF VSS 110.6f
 xcnf NBF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, bottom plate on VSS
 xsnf NBIAS BYP NBF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, 10 pF in 4 us
 
@@ -136,6 +151,14 @@ xno1b NO1M OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.5
 xpo1 OUTD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of xpb
 xpco1 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ supply rejection
 
+* OUT1 clamp
+* Near the end of the supply ramp the pair's tail drags INN above INP, and the amplifier pulls
+* VREF to ground. OUT1 then ran to the rail, and with Cc's Miller part on it took 10 to 15 us
+* to come back once INN fell below INP, so VREF waited for the core's power-up state to end.
+* The diode keeps OUT1 within a VGS of VREF. Running, OUT1 sits 0.2 to 0.3 V under VREF and
+* the diode is off.
+xclo OUT1 OUT1 VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, weak: no second rise at 1.62 V, 125 C, little leakage
+
 * compensation
 * Cc is split between OUT1 and the folding node. The Miller part, through Rz, closes the
 * output stage's own loop as one integrator, crossing over near gm_o/CL. On the folding node
@@ -146,5 +169,5 @@ xrz OUT1 CZ VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 160 kOhm, above 1/gm_o 
 crza OUT1 VSS 8.86f
 crzb CZ VSS 8.86f
 xcc CZ PLATE sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, inner loop crossover 0.3 to 0.5 MHz
-xca FOLDP PLATE sky130_fd_pr__cap_mim_m3_1 w=48 l=48 $ 4.6 pF, summing loop crossover 27 to 62 kHz with Cf
+xca FOLDP PLATE sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4 $ 3.6 pF, summing loop speed at high resistors
 .ends sum_amp
