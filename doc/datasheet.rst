@@ -88,21 +88,24 @@ whole circuit. signoff names the netlists of the blocks for them too.
 .. include:: characteristics.rst
 
 The main figures of the CI run are these. VREF after power-up with the default codes is 1.0004 to 1.0019 V over the
-corners, and the trimmed box TC is 0.98 to 2.37 ppm/C. Before trim, VREF at 27 C spreads with a sigma of 7.4 mV
-over 20 samples at tt, and after trim it lies from 0.9853 to 1.0203 V. Line regulation at the default codes (16/16)
+corners, and the trimmed box TC is 0.80 to 1.63 ppm/C. Before trim, VREF at 27 C spreads with a sigma of 5.1 mV
+over 20 samples at tt, and after trim it lies from 0.9835 to 1.0118 V. Line regulation at the default codes (16/16)
 is 0.65 mV at worst. Codes far from 16 give a larger change, since the ladder switches' on-resistance follows VDD,
 most at cold: at codes 0/0 it is 1.60 mV at slow_cold, -40 C (a scratch copy of the line bench with both codes at
-0). Supply rejection at 10 kHz is at least 43.2 dB, and the supply current 82.7 uA at tt. The summing loop keeps
-96.1 degrees of phase margin, and the summing amplifier's own loop through its compensation capacitor 92.6 degrees.
-Start-up takes 81.0 to 107.6 us, so the specification's 100 us is missed at tt, -40 C and at slow_cold, 125 C, and
-20 samples at tt give 79.9 to 103.4 us. VREF rises through half its final value once at the three corners, at the
-six crossings at 1.62 V (design notes) and in the 20 samples, each at both temperature ends. At 1.98 V on slow
-transistors at 125 C, a case that no row runs, it also rises through half its value once at the end of the supply
-ramp, before the core starts, and falls back before its final rise. The output noise at 1 kHz is 2.85 to
-3.51 uV/rtHz.
+0). Supply rejection at 10 kHz is at least 45.2 dB, and the supply current 82.6 uA at tt. The summing loop keeps
+90.9 degrees of phase margin, and the summing amplifier's own loop through its compensation capacitor 93.9 degrees.
+Start-up takes 78.2 us at tt, 27 C and 78.9 to 104.1 us at the corners' temperature ends, so the specification's
+100 us is missed at slow_cold, 125 C, and 20 samples at tt give 76.3 to 97.7 us. At tt, -40 C VREF overshoots by
+1.01 % and settles at 94.5 us; with an overshoot under 1 % that case settles near 77 us. ``make crossings``, which
+adds the supply ends of tt (1.62 and 1.98 V) and of ss with high resistors at 1.98 V to the six crossings, gives
+77.0 to 104.1 us, and start-up misses 100 us there at sf and tt at 1.62 V, -40 C (100.5 and 100.9 us) and at ff
+with high resistors, 1.62 V, 125 C (100.2 us). VREF rises through half its final value once at the three corners,
+at every crossing and supply end and in the 20 samples, each at both temperature ends. The output noise at 1 kHz
+is 2.85 to 3.50 uV/rtHz.
 
-The rows that miss are on the project's pending list with their reasons: start-up (tt at -40 C and slow_cold at
-125 C, and 19 of 40 sample cases at tt) and the start-up fault that cannot be judged while that row misses.
+The rows that miss are on the project's pending list with their reasons: start-up at slow_cold, 125 C, the
+start-up fault that cannot be judged while that row misses, and the prediction of the trimmed TC on one of the 20
+samples at tt (1.05 ppm/C against 1 ppm/C).
 
 Trim procedure
 --------------

@@ -125,7 +125,8 @@ slower and the rejection no better (30.6 to 32.4 dB), so it was dropped.
 
 Both paths are now filtered, and each filter is shorted during power-up so that nothing waits for it.
 
-- The summing amplifier biases itself from NBF, a 1.6 kHz low-pass of NBIAS (10 MOhm and 10 pF). A switch across
+- The summing amplifier biases itself from NBF, a low-pass of NBIAS (now 20 MOhm and 10 pF, 0.8 kHz; 10 MOhm and
+  1.6 kHz until the start-up mend below). A switch across
   the filter is on while the core is in its power-up state and for 20 to 33 us after it (the bypass hold, below).
 - Each ladder's gate drivers run from VGATE, a 0.8 kHz low-pass of VDD (20 units and 20 pF). The drivers draw only
   leakage, so VGATE sits 1.2 mV under VDD at fast_hot. A PMOS across the filter is held on by a shorter pulse of
@@ -216,7 +217,8 @@ At 1.98 V on slow transistors with high resistors at 125 C, which no row runs, V
 once at the end of the supply ramp, before the core starts. The core's kick lifts TAPA ahead of INN there, VREF
 reaches 0.52 V at 12 us, falls back to 0.01 V and rises for good from about 45 us, so the bench counts two rises in
 that case (a scratch configuration with that corner, on the circuit with the inner loop fix). At -40 C the same
-corner peaks at 0.43 V and rises once.
+corner peaks at 0.43 V and rises once. That case is now in the crossings configuration, and since the OUT1 clamp
+(start-up at the typical corner, below) it rises once.
 
 Bias bypass on the power-up state
 ---------------------------------
@@ -399,7 +401,7 @@ three corners, except the fourth, which failed on startup alone.
    125 C, where OUT1 can only pull VREF down at 1 uA into Cc, and supply rejection was 40.1 dB at sf, 1.62 V, -40 C.
 
 Cc is now split. 3.6 pF reach OUT1 through 160 kOhm, above 1/gm_o of the output stage (110 kOhm at tt), and make the
-inner loop one integrator that crosses over near gm_o/CL. 4.6 pF stay on FOLDP, whose low impedance gives the fast
+inner loop one integrator that crosses over near gm_o/CL. 4.6 pF stay on FOLDP (3.6 pF since the start-up mend below), whose low impedance gives the fast
 large-signal recovery and the supply rejection of the first circuit. The output stage runs at 1.5 uA on one sink
 stack of the fold sinks' W/L, which keeps VREF under half its value at the end of the ramp (0.40 to 0.47 V). The
 bench runs of this circuit give the following.
@@ -423,6 +425,77 @@ overshoot rose from 0.94 to 1.07 % and VREF now leaves the 1 % band on its way d
 0.18 to 0.32 mV at VREF, with no ringing, where it rang at 1.4 to 2.3 MHz before (scratch copies of the startup
 deck at the three corners and both temperature ends). With 0.1 pF instead of 10 pF the inner loop keeps 66 to
 71 degrees.
+
+Start-up at the typical corner
+------------------------------
+
+The inner loop fix made start-up at tt miss 100 us where it had met: 104.9 us at 27 C and 102.4 us at -40 C, with
+1.16 and 1.21 % of overshoot, and at ss, 1.98 V with high resistors 100.0 and 102.2 us (startup bench at tt and the
+three new supply-end cases of the crossings configuration, before the fix). The transient with the inner nodes
+saved (scratch copy of the startup deck at tt, 27 C) showed where the time went. Near the end of the ramp the
+pair's tail drags INN up through the pair's gate capacitance, and the core's kick lifts VREF to about 0.42 V
+through Cf as well, so INN sits above INP from 12 to 20 us. The amplifier then pulls VREF to ground, and OUT1
+runs to 1.75 V. Once INN falls below INP, OUT1 has to come down a volt with Cc's Miller part (3.6 pF) on it, from
+the pair's imbalance of under 1 uA, and it took until 34 us, when the core left its power-up state and NBIAS
+stepped up. VREF only then started its rise, and the summing loop's doublet (section on its speed) gave the 1.2 %
+overshoot, which left the 1 % band after 100 us. The amplifier of the bias hold alone, without the Miller part,
+brought OUT1 back by 32 us. At ss, 1.98 V with high resistors the loop itself is slow (Rf Cf is larger), and
+VREF came into the band from below.
+
+A small step of INP in a scratch copy of the deck at tt shows the loop's trade. A smaller Cf, a smaller Cc or a
+larger tail current each make the first part of the response faster and the overshoot larger: Cf of 20 um a side
+gave 4.7 % against 1.4 % at 22 um, and Cc 20 % smaller 1.7 %. Leaving out the estimated fringe of Rf made the
+response slow and without overshoot (99 % after 97 us), so the lead is matched with that fringe in the network.
+
+Five attempts failed before the one that stays, each with the startup bench at the three corners, the six
+crossings and the supply ends of tt and ss at both temperature ends.
+
+1. Cc on FOLDP at 3.6 pF alone. tt, 27 C still took 104.2 us, and tt, 125 C rose twice.
+2. A diode from OUT1 to VREF alone (1/1, then 1/4). tt came within 81 us, but ss, 1.98 V, -40 C went from 100.0 to
+   100.2 us, a case that met, and stayed at 102.1 us at 125 C. The 1/1 diode also let VREF rise twice at sf,
+   1.62 V, 125 C: it was over half its value when the core left its power-up state, and the step of NBIAS lifted
+   the pair's tail and INN with it.
+3. The diode with Cf at 21.5 um. ss, 1.98 V came within 97 us, but tt, 27 C took 102.2 us with 1.18 % of overshoot.
+4. The diode (1/8) with Cc on FOLDP at 3.6 pF. Every start-up case that had to come back did, with one rise, but the
+   supply rejection at fast_hot fell from 43.2 to 42.6 dB, under the psrr aim's 43 dB, which it met before.
+   Holding one node at a time with a large capacitor (scratch copies of the psrr bench) gave 51.7 dB for NBF,
+   49.0 dB for PBIAS and 50.0 dB for PCAS, so the bias filter is the larger path.
+5. The diode with the Miller part at 2.6 pF and 4.6 pF on FOLDP. 43.05 dB at fast_hot, but two rises at tt,
+   1.62 V, 125 C.
+
+The amplifier now has the fourth attempt with the bias filter at 20 MOhm on 10 pF (0.8 kHz, 10 MOhm before). The
+diode, an NMOS of 1/8 from OUT1 to VREF, keeps OUT1 within a VGS of VREF while the amplifier pulls VREF down, and
+once the reference runs OUT1 sits 0.2 to 0.3 V under VREF and the diode is off: VREF moves by 1 uV at fast_hot with
+it (main bench, scratch copy without it). The filter is shorted by the same bypass and hold as before, and its
+longer time constant only follows the hold. On that circuit (bench runs of startup, loop_sum, loop_sum_inner and
+psrr at the three corners and with benches/crossings.toml at the crossings and supply ends, both temperature ends):
+
+=================================  ======================================  ======================================
+Case                               Before, -40 / 125 C                     Now, -40 / 125 C
+=================================  ======================================  ======================================
+tt (27 C on its own)               102.4 / 81.0 us (104.9 us)              94.5 / 78.9 us (78.2 us)
+slow_cold                          99.0 / 107.6 us                         95.8 / 104.1 us
+fast_hot                           86.9 / 88.8 us                          80.9 / 81.1 us
+ss, 1.98 V, high resistors         100.0 / 102.2 us, two rises at 125 C    98.3 / 98.8 us, one rise
+tt, 1.62 V                         105.1 / 82.9 us                         100.9 / 80.3 us
+sf, 1.62 V                         105.5 / 112.1 us                        100.5 / 85.8 us
+ff, 1.62 V, high resistors         101.0 / 104.3 us                        97.7 / 100.2 us
+=================================  ======================================  ======================================
+
+Every other crossing and supply end meets 100 us, VREF rises once in every case, the 20 samples at tt take 76.3 to
+97.7 us, and the restart bench gives 58 to 70 us after an interruption and 67 to 90 us after a dip. The summing
+loop keeps 90.3 degrees at worst (slow_cold), the inner loop 93.3 degrees (ss with low resistors, 125 C), and the
+supply rejection is 45.2 dB at fast_hot and 42.3 dB at worst (sf, 1.62 V, -40 C, 41.4 dB before). At tt, -40 C the
+overshoot sits at 1.01 %, where VREF leaves the band on its way down at 94.5 us; under 1 % it settles near 77 us,
+so that figure moves by up to 18 us with small changes. Only slow_cold at 125 C misses the startup row now, and
+three crossings or supply ends miss by 0.2 to 0.9 us (sf and tt at 1.62 V, -40 C, ff with high resistors at
+125 C).
+
+The diode and the five filter resistors come ahead of the network in the netlist, so every mismatch sample drew
+other values. On the CI seed one sample at tt (sample 5) now misses the tc_prediction_mc row, 1.05 ppm/C against
+1 ppm/C (make test on this circuit). The circuit before the mend with five inert resistors and one inert NMOS in
+the new devices' places, so that the draws align, gives 1.09 ppm/C on the same sample and the same codes (scratch
+trim run at tt), so the miss belongs to that die's uneven code steps (below), not to the mend, and it is listed.
 
 Ladder wells
 ------------
@@ -488,8 +561,15 @@ and the ladders in the netlist, and each sample's A2 fit at tt moved by up to 6 
 0.07 LSB. The CI run (seed 1) gives a trimmed sigma of 9.5 mV (0.9853 to 1.0203 V) against 7.4 mV before trim, and
 ``make level`` (seed 2) 7.9 mV (0.9844 to 1.0226 V) against 7.3 mV (sample standard deviations after trim). On seed 2 one sample at fast_hot has an
 untrimmed TC of 42.6 ppm/C, and its fit lands 0.15 LSB beyond the A2 ladder's end (code 31, trimmed TC
-1.68 ppm/C), while the CI seed keeps 2.2 LSB there. That sample is listed. The A2 ladder was centred on the spread
+1.68 ppm/C), while the CI seed kept 2.2 LSB there. That sample was listed. The A2 ladder was centred on the spread
 at tt, and its centre over the skews (DR35 of the review) was not moved.
+
+The start-up mend at the typical corner (above) added the OUT1 diode and five filter resistors ahead of the network
+in the netlist, and the samples changed once more. ``make level`` (seed 2) now gives a trimmed VREF of 0.9940 to
+1.0117 V (sigma 5.3 mV, 5.1 mV before trim), and the CI seed 0.9835 to 1.0118 V (sigma 7.1 mV, 5.1 mV before
+trim). Every sampled trim row holds on seed 2, the A2 ladder with 3.3 LSB to
+spare at fast_hot, except the prediction: two samples at tt are 1.33 and 1.15 ppm/C off against 1 ppm/C, and they
+are listed.
 
 Uneven code steps under mismatch
 --------------------------------
@@ -554,13 +634,18 @@ the fit left both ladders and the trimmed TC was 38.9 ppm/C. With the pair resta
 crossing trims to 3.2 ppm/C, the worst of the six, and every trim, code and draw row held at every crossing, while
 start-up took up to 112.6 us and supply rejection at sf, -40 C was 39.2 dB.
 
-The last run is on the circuit with the summing amplifier's split Cc and the bias bypass hold. Supply rejection is
-41.4 dB at its worst (sf, -40 C), line regulation 0.87 mV at worst (fs, -40 C), and the trimmed TC 0.68 to
-2.43 ppm/C. Every trim, code, draw and loop row holds, with 92.1 degrees at worst in the summing amplifier's own
-loop. Start-up takes 89.8 to 112.1 us, and six of the twelve cases (ss at 125 C, sf at both ends, fs at -40 C, ff
-with high resistors at both ends) miss 100 us, for the reason given under start-up and the inner loop fix. The A3
-code step at ss with low resistors that missed the a3_lsb row before is 3.33 ppm/C. doc/records/crossings.txt holds
-the tables of that run.
+The run before this one, on the circuit with the split Cc and the bias bypass hold, gave 41.4 dB of supply
+rejection at its worst (sf, -40 C) and start-up of 89.8 to 112.1 us, with six of the twelve cases over 100 us.
+
+The last run is on the circuit with the OUT1 clamp (start-up at the typical corner, above), and its end benches
+also run at the supply ends of tt (1.62 and 1.98 V) and of ss with high resistors at 1.98 V. Supply rejection is
+42.3 dB at its worst (sf, -40 C), line regulation 0.87 mV at worst (fs, -40 C), and the trimmed TC 0.59 to
+3.02 ppm/C. Every draw and loop row holds, with 90.4 degrees at worst in the summing loop and 93.3 degrees in the
+summing amplifier's own loop. Start-up takes 77.0 to 104.1 us with one rise in each of the eighteen cases, and
+four miss 100 us: ss at 125 C (slow_cold's case), sf and tt at 1.62 V, -40 C, and ff with high resistors at
+125 C. At ss with low resistors the fit now takes A3 code 7, where one step moves the trimmed TC by 5.04 ppm/C
+against the a3_lsb row's 5 ppm/C (3.33 ppm/C in the run before), and that crossing is listed again.
+doc/records/crossings.txt holds the tables of that run.
 
 Real-number model
 -----------------

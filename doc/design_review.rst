@@ -29,7 +29,7 @@ list says why.
      - high
      - INP is TAPA (18 kOhm), and a lead capacitor Cf across Rf with Rf Cf above R_INN C_IN.
      - ``loop_sum`` with the real network at every corner, then ``startup`` at slow_cold.
-     - margin met at every corner and crossing (96 degrees at worst); start-up open
+     - margin met at every corner and crossing (90 degrees at worst); start-up open
    * - DR3
      - A flat error survives the TC trim. The core amplifier's offset, the summing amplifier's offset times a noise gain of 23 and resistor ratios leave the
        level spread near 9 mV, so 20 samples all pass only 89 % of the time.
@@ -37,7 +37,7 @@ list says why.
      - Input pairs sized for sigma(Vos) of 0.25 mV, mirror legs for 0.15 %, ratios from one resistor unit. The R1
        strings and R0 needed 0.2 % units: with 1.8 % units the A3 fit left its ladder on 18 of 20 samples.
      - ``trim`` with 20 samples (``vref_trim_mc`` and the untrimmed sigma beside it).
-     - met, 0.985 to 1.020 V over 20 samples of seed 1 and 0.984 to 1.023 V over seed 2
+     - met, 0.984 to 1.012 V over 20 samples of seed 1 and 0.994 to 1.012 V over seed 2
    * - DR4
      - A switched segment in R2 moves w1 by only beta of its step, so a code step moved the trimmed level by up to
        30 mV, and the first spans gave 5.2 ppm/C a step.
@@ -84,7 +84,7 @@ list says why.
      - PG and PC are referenced to VDD (the core amplifier drives an NMOS transconductor into a diode-connected PMOS leg).
      - ``line`` at both temperature ends, ``psrr`` at every corner.
      - line met (0.87 mV at worst, fs at 1.62 V, -40 C); supply rejection met at every corner and
-       crossing (41.4 dB at worst, sf at 1.62 V, -40 C)
+       crossing (42.3 dB at worst, sf at 1.62 V, -40 C)
    * - DR10
      - The hand numbers leave out the resistor TC and the PNP's VAR and TNF terms, so k and the ladder centres taken
        from them miss by several LSB.
@@ -141,7 +141,7 @@ list says why.
        hand-written strings carry it beside each unit. Rg's foot moved to a 7/16 tap of the NA string (41.9 to
        12.6 MOhm) and Cf to 22 um a side, which matches the lead to INN's pole.
      - ``startup`` and ``loop_sum`` at every corner and crossing, with the estimate in every run.
-     - summing loop margin met at every corner and crossing (96 to 108 degrees); start-up open
+     - summing loop margin met at every corner and crossing (90 to 103 degrees); start-up open
    * - DR17
      - The core amplifier's pair has 71 mV across it at fs, 1.62 V, 125 C. VREF droops 4.6 mV from 80 to 125 C and
        the trimmed TC is 34 ppm/C.
@@ -149,7 +149,7 @@ list says why.
      - The core amplifier's pair is two stacks of 2 x 55/20 a side on loads of 4 x 32/5, and its tail and
        second-stage load take a bias of their own (G2), so the pair keeps at least 0.21 V at fs, 1.62 V, 125 C.
      - ``trim``, ``codes``, ``startup`` and ``psrr`` at fs and sf at 1.62 V (``make crossings``).
-     - met at every crossing: trimmed TC 3.2 ppm/C at fs, 1.62 V (``make crossings``)
+     - met at every crossing: trimmed TC 3.0 ppm/C at worst, ss with low resistors (``make crossings``)
    * - DR18
      - At slow_cold, 125 C start-up overshoots to 1.28 V, collapses at 30 us and needs a second kick.
      - high
@@ -168,25 +168,25 @@ list says why.
        refused.
      - Fit tests on a table with the real 1/R steps (dies at codes 1, 3 and 30, a margin that must be refused, a
        column in kelvin). Rows ``tc_prediction`` and ``tc_prediction_mc`` (measured against predicted TC, 1 ppm/C).
-     - fit tests pass and tc_prediction is met at every corner; tc_prediction_mc met on the CI seed
-       (0.84 ppm/C), one of 20 samples over on seed 2 (1.26 ppm/C, ``make level``), listed
+     - fit tests pass and tc_prediction is met at every corner; tc_prediction_mc open, one of 20 samples
+       over on the CI seed (1.05 ppm/C) and two on seed 2 (1.33 and 1.15 ppm/C, ``make level``), listed
    * - DR20
      - The level spreads more after trim (sigma 12.1 mV, 11.5 mV on a second seed) than before (8.6 mV).
      - high
      - R1 and R0 units of 5.6 by 77.44 um, four times the area, and k centred again.
      - ``trim`` on 20 samples of two seeds (row ``vref_trim_mc`` and ``make level``), and the level budget in the
        design notes.
-     - vref_trim_mc met; trimmed sigma 9.5 mV (seed 1) and 7.9 mV (seed 2, ``make level``) against the
-       7.5 mV aim, open (uneven code steps under mismatch, design notes)
+     - vref_trim_mc met; trimmed sigma 7.1 mV (seed 1) and 5.3 mV (seed 2, ``make level``) against the
+       7.5 mV aim
    * - DR21
      - The ladders' spans were judged against mismatch at tt only, and one sample of a second seed needed A3 code 29.
      - medium
      - Rows for both spans with 20 samples at the skewed corners.
      - Rows ``a2_span_mc_corners`` and ``a3_span_mc_corners`` (20 samples at slow_cold and fast_hot), and
        ``lsb_every_code`` at every corner.
-     - met on the CI seed: with 20 samples at slow_cold and fast_hot the fit keeps 2.2 LSB (A2) and 5.4 LSB
-       (A3) from the ladders' ends; on seed 2 one sample at fast_hot fits A2 0.15 LSB beyond its ladder
-       (``make level``), listed; lsb_every_code is 4.72 ppm/C at worst (slow_cold)
+     - met: with 20 samples at slow_cold and fast_hot the fit keeps 1.4 LSB (A2) and 4.0 LSB (A3) from the
+       ladders' ends on the CI seed and 3.3 and 5.2 LSB on seed 2 (``make level``); lsb_every_code is
+       4.72 ppm/C at worst (slow_cold)
    * - DR22
      - The ladder wells' junctions, left out of the netlist, leak into INN at 125 C and move VREF by 0.2 to 1.0 mV.
      - medium
@@ -202,7 +202,7 @@ list says why.
        from NBF, a low-pass of NBIAS, each bypassed during power-up.
      - ``psrr`` at every corner and crossing at the default codes, with every switch closed and at the worst code,
        which one run over all 1024 code pairs at tt found (24 and 24, ``make psrr-codes``).
-     - met at every corner (43.2 dB at fast_hot, worst code pair included) and crossing (41.4 dB at sf,
+     - met at every corner (45.2 dB at fast_hot, worst code pair included) and crossing (42.3 dB at sf,
        1.62 V, -40 C)
    * - DR24
      - The top level was wired in four places, and ``make signoff`` stopped at the first configuration that failed.
@@ -218,7 +218,7 @@ list says why.
      - high
      - Cc split between FOLDP and OUT1 through 160 kOhm, output stage at 1.5 uA.
      - ``loop_sum_inner``, row ``pm_sum_inner``.
-     - met, 92 degrees at worst
+     - met, 93 degrees at worst
    * - DR38
      - The bias filter's bypass opened when PUP fell, before NBIAS settled, and start-up took up to 297 us.
      - high
@@ -231,3 +231,9 @@ list says why.
      - Codes 16/16 named, and the cases run named.
      - ``line`` at codes 0/0, ``startup`` at ss, 1.98 V, 125 C.
      - fixed
+   * - DR40
+     - Cc's Miller part slowed OUT1 off the rail; start-up at tt took 104.9 us.
+     - medium
+     - OUT1 clamped to VREF, 3.6 pF on FOLDP, 20 MOhm bias filter.
+     - ``startup`` at corners, crossings, supply ends.
+     - met at tt; slow_cold, 125 C open

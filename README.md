@@ -29,7 +29,9 @@ amplifier takes TAPA (0.625 V1) as its non-inverting input, so it adds no draw o
 rather than VSS, which shortens it about three times and with it the slowest mode of the network. The ladders'
 switch drivers run from a filtered copy of VDD, and the summing amplifier biases itself from a filtered copy of NBIAS,
 so that supply ripple stays out of the summing loop. Both filters are bypassed during power-up, the summing
-amplifier's until its bias has settled, 20 to 33 us after the core leaves its power-up state.
+amplifier's until its bias has settled, 20 to 33 us after the core leaves its power-up state. A diode keeps the
+summing amplifier's first-stage output within a VGS of VREF, so that when the pair's tail drags INN up at the end
+of the supply ramp the amplifier does not run to the rail and comes back as soon as INN falls below INP.
 
 | Block | File | Ports |
 |---|---|---|
@@ -51,8 +53,8 @@ ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_lay
 
 ## Results
 
-The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`, on a clean clone at
-commit 8677b7c), whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
+The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`) on the circuit of
+commit f385321, whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
 network and both ladders) are extracted, with the resistor fringe estimate and the ladder wells' junctions beside
 them, and the core, the R1 strings and the summing amplifier are simulated from their netlists with junction areas
 and estimated wire loads. signoff labels such a row "schematic", since the whole circuit is not drawn. The corners
@@ -63,41 +65,44 @@ datasheet (doc/datasheet.rst) holds every row with its condition and range, the 
 | Figure | Bench | Worst, where | Limit | Status |
 |---|---|---|---|---|
 | VREF after power-up, default codes | main | 1.0019 V, slow_cold | 0.970 to 1.030 V | met |
-| Box TC after trim, -40 to 125 C | trim | 2.37 ppm/C, fast_hot | 20 ppm/C | met |
-| Box TC after trim at tt | trim | 1.55 ppm/C | 8 ppm/C | met |
-| VREF at 27 C after trim, 20 samples | trim | 1.0203 V, sample 9 | 0.970 to 1.030 V | met |
-| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 7.4 mV | reported | |
+| Box TC after trim, -40 to 125 C | trim | 1.63 ppm/C, tt | 20 ppm/C | met |
+| Box TC after trim at tt | trim | 1.63 ppm/C | 8 ppm/C | met |
+| VREF at 27 C after trim, 20 samples | trim | 0.9835 V, sample 3 | 0.970 to 1.030 V | met |
+| Spread of VREF at 27 C before trim, 20 samples | trim | sigma 5.1 mV | reported | |
 | TC step of one A2 code at the trimmed codes | trim | 3.14 ppm/C, slow_cold | 5 ppm/C | met |
 | TC step of one A3 code at the trimmed codes | trim | 3.70 ppm/C, tt | 5 ppm/C | met |
 | Largest TC step between adjacent codes | codes | 4.72 ppm/C, slow_cold | 5 ppm/C | met |
-| Fitted A2 from the ladder's nearer end | trim | 10.5 LSB, fast_hot | 1 LSB | met |
-| Fitted A3 from the ladder's nearer end | trim | 10.0 LSB, slow_cold | 1 LSB | met |
-| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 2.2 LSB, fast_hot; A3 5.4 LSB, slow_cold | 1 LSB | met |
+| Fitted A2 from the ladder's nearer end | trim | 10.3 LSB, fast_hot | 1 LSB | met |
+| Fitted A3 from the ladder's nearer end | trim | 9.9 LSB, slow_cold | 1 LSB | met |
+| Both spans, 20 samples at slow_cold and fast_hot | trim | A2 1.4 LSB, fast_hot; A3 4.0 LSB, slow_cold | 1 LSB | met |
 | Predicted against measured trimmed TC | trim | 0.44 ppm/C, slow_cold | 1 ppm/C | met |
-| The same, 20 samples | trim | 0.84 ppm/C, sample 18 | 1 ppm/C | met |
+| The same, 20 samples | trim | 1.05 ppm/C, sample 5 | 1 ppm/C | open |
 | Line regulation, 1.62 to 1.98 V, codes 16/16 | line | 0.65 mV, slow_cold, -40 C | 2 mV | met |
-| Supply rejection at 10 kHz, worst of three code cases | psrr | 43.2 dB, fast_hot | 40 dB | met |
-| Start-up after a 10 us ramp, to 1 % | startup | 107.6 us, slow_cold, 125 C | 100 us | open |
-| Start-up, 20 samples at both ends | startup | 103.4 us, -40 C (19 of 40 over) | 100 us | open |
+| Supply rejection at 10 kHz, worst of three code cases | psrr | 45.2 dB, fast_hot | 40 dB | met |
+| Start-up after a 10 us ramp, to 1 % | startup | 104.1 us, slow_cold, 125 C | 100 us | open |
+| The same at tt, 27 C | startup | 78.2 us | 100 us | met |
+| Start-up, 20 samples at both ends | startup | 97.7 us, -40 C | 100 us | met |
 | Rises of VREF through half its value | startup | 1 | 1 | met |
-| Phase margin, core loop | loop_core | 67.2 deg, fast_hot | 50 deg | met |
-| Phase margin, summing loop | loop_sum | 96.1 deg, slow_cold | 50 deg | met |
-| Phase margin, summing amplifier's loop through Cc | loop_sum_inner | 92.6 deg, fast_hot | 50 deg | met |
-| Supply current | iq | 82.7 uA, tt | 120 uA | met |
+| Phase margin, core loop | loop_core | 67.0 deg, fast_hot | 50 deg | met |
+| Phase margin, summing loop | loop_sum | 90.9 deg, slow_cold | 50 deg | met |
+| Phase margin, summing amplifier's loop through Cc | loop_sum_inner | 93.9 deg, fast_hot | 50 deg | met |
+| Supply current | iq | 82.6 uA, tt | 120 uA | met |
 | Largest draw on a diode, -40 to 125 C | draw | 1.42 %, slow_cold | 2 % | met |
 | Capacitance from INN to VDD and the gate lines, drawn wires | coupling | 0.65 fF, slow_cold | 2 fF | met |
-| Model against transistors, VREF at every point, trimmed codes | model | 0.036 mV, tt (0.060 mV over the corners) | 1 mV | met |
-| Model against transistors, box TC, trimmed codes | model | 0.21 ppm/C, tt (0.26 ppm/C over the corners) | 3 ppm/C | met |
-| Trimmed TC from the model, 20 samples | model | 2.76 ppm/C, sample 12 | 25 ppm/C | met |
+| Model against transistors, VREF at every point, trimmed codes | model | 0.037 mV, tt (0.060 mV over the corners) | 1 mV | met |
+| Model against transistors, box TC, trimmed codes | model | 0.23 ppm/C, tt (0.26 ppm/C over the corners) | 3 ppm/C | met |
+| Trimmed TC from the model, 20 samples | model | 3.18 ppm/C, sample 16 | 25 ppm/C | met |
 | Largest TC step between adjacent codes in the model | model_steps | 4.62 ppm/C, slow_cold | 5 ppm/C | met |
-| Output noise at 1 kHz | noise | 3.51 uV/rtHz, fast_hot | reported | |
+| Output noise at 1 kHz | noise | 3.50 uV/rtHz, fast_hot | reported | |
 
 The draw row of the drawn core alone (`signoff run signoff/core.toml`) is 1.42 % at slow_cold, with DRC clean, LVS
 matched and both planted layout faults caught (SIGNOFF PASS core). The planted ladder segment of the wrong weight
 moves the model's largest code step to 11.9 ppm/C and is caught. `make crossings` on this circuit
-(doc/records/crossings.txt) gives 41.4 dB of supply rejection at its worst crossing (sf, 1.62 V, -40 C) and 92.1
-degrees in the summing amplifier's own loop. There, start-up misses 100 us in six of twelve cases (up to 112.1 us,
-listed with the startup row). signoff/pending lists each open item with its reason,
+(doc/records/crossings.txt) gives 42.3 dB of supply rejection at its worst crossing (sf, 1.62 V, -40 C) and 93.3
+degrees in the summing amplifier's own loop. There, and at the supply ends of tt and ss that it adds, start-up
+misses 100 us in four of eighteen cases (slow_cold's 104.1 us, and 100.2 to 100.9 us at sf and tt at 1.62 V,
+-40 C and at ff with high resistors, 125 C, listed with the startup row), and at ss with low resistors one A3 code
+step moves the trimmed TC by 5.04 ppm/C, which is listed too. signoff/pending lists each open item with its reason,
 doc/design_notes.rst says what failed on the way and why, and doc/design_review.rst holds the review of the plan and
 of the first circuit.
 
