@@ -484,8 +484,8 @@ ff, 1.62 V, high resistors         101.0 / 104.3 us                        97.7 
 
 Every other crossing and supply end meets 100 us, VREF rises once in every case, the 20 samples at tt take 76.3 to
 97.7 us, and the restart bench gives 58 to 70 us after an interruption and 67 to 90 us after a dip. The summing
-loop keeps 90.3 degrees at worst (slow_cold), the inner loop 93.3 degrees (ss with low resistors, 125 C), and the
-supply rejection is 45.2 dB at fast_hot and 42.3 dB at worst (sf, 1.62 V, -40 C, 41.4 dB before). At tt, -40 C the
+loop keeps 90.4 degrees at worst (sf, 1.62 V, -40 C), the inner loop 93.3 degrees (ss with low resistors,
+125 C), and the supply rejection is 45.2 dB at fast_hot and 42.3 dB at worst (sf, 1.62 V, -40 C, 41.4 dB before). At tt, -40 C the
 overshoot sits at 1.01 %, where VREF leaves the band on its way down at 94.5 us; under 1 % it settles near 77 us,
 so that figure moves by up to 18 us with small changes. Only slow_cold at 125 C misses the startup row now, and
 three crossings or supply ends miss by 0.2 to 0.9 us (sf and tt at 1.62 V, -40 C, ff with high resistors at

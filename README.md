@@ -53,8 +53,8 @@ ladders from the kit's device layouts (`make gds`, into build/gds). doc/core_lay
 
 ## Results
 
-The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`) on the circuit of
-commit f385321, whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
+The figures come from the run that CI makes (`signoff run signoff/glov.toml` inside `make test`, on a clean clone at
+commit 8fd54ab), whose full table is left in build/signoff/glov/spec/table.md. The drawn cells (PNP array, summing
 network and both ladders) are extracted, with the resistor fringe estimate and the ladder wells' junctions beside
 them, and the core, the R1 strings and the summing amplifier are simulated from their netlists with junction areas
 and estimated wire loads. signoff labels such a row "schematic", since the whole circuit is not drawn. The corners
