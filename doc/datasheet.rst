@@ -96,7 +96,8 @@ most at cold: at codes 0/0 it is 1.60 mV at slow_cold, -40 C (a scratch copy of 
 90.9 degrees of phase margin, and the summing amplifier's own loop through its compensation capacitor 93.9 degrees.
 Start-up takes 78.2 us at tt, 27 C and 78.9 to 104.1 us at the corners' temperature ends, so the specification's
 100 us is missed at slow_cold, 125 C, and 20 samples at tt give 76.3 to 97.7 us. At tt, -40 C VREF overshoots by
-1.01 % and settles at 94.5 us; with an overshoot under 1 % that case settles near 77 us. ``make crossings``, which
+1.01 % and settles at 94.5 us, so that figure sits on the edge of the band (a variant of the design notes with
+0.98 % settled at 76.3 us). ``make crossings``, which
 adds the supply ends of tt (1.62 and 1.98 V) and of ss with high resistors at 1.98 V to the six crossings, gives
 77.0 to 104.1 us, and start-up misses 100 us there at sf and tt at 1.62 V, -40 C (100.5 and 100.9 us) and at ff
 with high resistors, 1.62 V, 125 C (100.2 us). VREF rises through half its final value once at the three corners,

@@ -447,15 +447,16 @@ larger tail current each make the first part of the response faster and the over
 gave 4.7 % against 1.4 % at 22 um, and Cc 20 % smaller 1.7 %. Leaving out the estimated fringe of Rf made the
 response slow and without overshoot (99 % after 97 us), so the lead is matched with that fringe in the network.
 
-Five attempts failed before the one that stays, each with the startup bench at the three corners, the six
-crossings and the supply ends of tt and ss at both temperature ends.
+Five attempts failed before the one that stays, each with the startup bench (``signoff sim``, or for the second and
+third scratch copies of its decks with the amplifier or Cf changed) at the three corners, the six crossings and the
+supply ends of tt and ss at both temperature ends.
 
 1. Cc on FOLDP at 3.6 pF alone. tt, 27 C still took 104.2 us, and tt, 125 C rose twice.
 2. A diode from OUT1 to VREF alone (1/1, then 1/4). tt came within 81 us, but ss, 1.98 V, -40 C went from 100.0 to
    100.2 us, a case that met, and stayed at 102.1 us at 125 C. The 1/1 diode also let VREF rise twice at sf,
    1.62 V, 125 C: it was over half its value when the core left its power-up state, and the step of NBIAS lifted
    the pair's tail and INN with it.
-3. The diode with Cf at 21.5 um. ss, 1.98 V came within 97 us, but tt, 27 C took 102.2 us with 1.18 % of overshoot.
+3. The diode with Cf at 21.5 um. ss, 1.98 V came within 97.3 us, but tt, 27 C took 102.2 us with 1.18 % of overshoot.
 4. The diode (1/8) with Cc on FOLDP at 3.6 pF. Every start-up case that had to come back did, with one rise, but the
    supply rejection at fast_hot fell from 43.2 to 42.6 dB, under the psrr aim's 43 dB, which it met before.
    Holding one node at a time with a large capacitor (scratch copies of the psrr bench) gave 51.7 dB for NBF,
@@ -465,7 +466,7 @@ crossings and the supply ends of tt and ss at both temperature ends.
 
 The amplifier now has the fourth attempt with the bias filter at 20 MOhm on 10 pF (0.8 kHz, 10 MOhm before). The
 diode, an NMOS of 1/8 from OUT1 to VREF, keeps OUT1 within a VGS of VREF while the amplifier pulls VREF down, and
-once the reference runs OUT1 sits 0.2 to 0.3 V under VREF and the diode is off: VREF moves by 1 uV at fast_hot with
+once the reference runs OUT1 sits 0.2 to 0.35 V under VREF and the diode is off: VREF moves by 1 uV at fast_hot with
 it (main bench, scratch copy without it). The filter is shorted by the same bypass and hold as before, and its
 longer time constant only follows the hold. On that circuit (bench runs of startup, loop_sum, loop_sum_inner and
 psrr at the three corners and with benches/crossings.toml at the crossings and supply ends, both temperature ends):
@@ -486,8 +487,8 @@ Every other crossing and supply end meets 100 us, VREF rises once in every case,
 97.7 us, and the restart bench gives 58 to 70 us after an interruption and 67 to 90 us after a dip. The summing
 loop keeps 90.4 degrees at worst (sf, 1.62 V, -40 C), the inner loop 93.3 degrees (ss with low resistors,
 125 C), and the supply rejection is 45.2 dB at fast_hot and 42.3 dB at worst (sf, 1.62 V, -40 C, 41.4 dB before). At tt, -40 C the
-overshoot sits at 1.01 %, where VREF leaves the band on its way down at 94.5 us; under 1 % it settles near 77 us,
-so that figure moves by up to 18 us with small changes. Only slow_cold at 125 C misses the startup row now, and
+overshoot sits at 1.01 %, where VREF leaves the band on its way down at 94.5 us; under 1 % it settles near 77 us
+(76.3 us with 0.98 % in the fourth attempt), so that figure moves by up to 18 us with small changes. Only slow_cold at 125 C misses the startup row now, and
 three crossings or supply ends miss by 0.2 to 0.9 us (sf and tt at 1.62 V, -40 C, ff with high resistors at
 125 C).
 

@@ -155,7 +155,7 @@ xpco1 VREF PCAS OUTD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=6
 * Near the end of the supply ramp the pair's tail drags INN above INP, and the amplifier pulls
 * VREF to ground. OUT1 then ran to the rail, and with Cc's Miller part on it took 10 to 15 us
 * to come back once INN fell below INP, so VREF waited for the core's power-up state to end.
-* The diode keeps OUT1 within a VGS of VREF. Running, OUT1 sits 0.2 to 0.3 V under VREF and
+* The diode keeps OUT1 within a VGS of VREF. Running, OUT1 sits 0.2 to 0.35 V under VREF and
 * the diode is off.
 xclo OUT1 OUT1 VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, weak: no second rise at 1.62 V, 125 C, little leakage
 
